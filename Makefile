@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STARTUP_RUN := build/signoff/chugstart.sim.startup/spec/startup/tt_vdd_0.1
+
+.PHONY: check test signoff pending startup tables start80 clean
+
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  /usr/bin/time -f "signoff run $$config: %e s wall, %U s user" signoff run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+startup:
+	signoff sim signoff/chugstart.toml startup --corner tt
+	$(PYTHON) tools/plot_startup.py $(STARTUP_RUN)/startup.txt build/startup_tt.png
+
+tables:
+	$(PYTHON) tools/tables.py build/tables
+
+start80:
+	signoff sim signoff/chugstart.toml start80 --corner tt --at vdd=0.08
+
+clean:
+	rm -rf build
