@@ -1,6 +1,7 @@
 chugstart start-up into the converter switch
 .include ../cells/chugstart.spice
-.csparam maxpoints = 3000000
+.csparam vhalf = {vdd/2}
+.csparam maxpoints = 600000
 * below 150 mV the store and the pump start preloaded near the trip point
 .param preload = {vdd < 0.15 ? 1 : 0}
 .param vstore = {0.55 * preload}
@@ -21,14 +22,41 @@ cgate strobe 0 2p
 cdrain drain 0 5p
 
 .ic v(vcp)={vstore}
+* pump stage outputs on the loaded line from vin to one diode above the store
+.ic v(xdut.xcore.xcc.p1)={preload*(vdd + 1*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xcc.p2)={preload*(vdd + 2*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xcc.p3)={preload*(vdd + 3*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xcc.p4)={preload*(vdd + 4*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xcc.p5)={preload*(vdd + 5*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.p6)={preload*(vdd + 6*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p7)={preload*(vdd + 7*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p8)={preload*(vdd + 8*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p9)={preload*(vdd + 9*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p10)={preload*(vdd + 10*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p11)={preload*(vdd + 11*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p12)={preload*(vdd + 12*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p13)={preload*(vdd + 13*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p14)={preload*(vdd + 14*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p15)={preload*(vdd + 15*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p16)={preload*(vdd + 16*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p17)={preload*(vdd + 17*(vstore + 0.2 - vdd)/18)}
++ v(xdut.xcore.xlin.p18)={preload*(vdd + 18*(vstore + 0.2 - vdd)/18)}
 
-.save v(vcp) v(strobe) v(drain) v(xdut.xcore.p6)
-.tran 1u 100
+* the strobe edge and the kick are crossed in one step unless breakpoints come
+* often, so an oscillator that runs only while the strobe is high sets one every 10 ns
+epace pace_in 0 strobe 0 1
+apace pace_in pace_out pacer
+.model pacer square(cntl_array=[0 0.2 0.3 2] freq_array=[1 1 50meg 50meg] out_low=0 out_high=1 rise_time=1n fall_time=1n)
+rpace pace_out 0 1k
+
+.save v(vcp) v(strobe) v(drain) v(xdut.xcore.xlin.p18) v(xdut.xcore.clk)
 
 .control
+.include period.inc
+setplot const
 stop after $&maxpoints
 stop when v(strobe) > 0.3
-run
+tran $steplimit 1000 0 $steplimit
 let last = length(time) - 1
 if v(strobe)[last] > 0.3
   * run on past the strobe and the kick, and long enough to see V_CP settle
@@ -46,7 +74,7 @@ if v(strobe)[last] > 0.3
   let tkick = t_fall + 50e-6
   meas tran kick_v max v(drain) from=t_fall to=$&tkick
   meas tran vcp_max_v max v(vcp)
-  meas tran vlast_max_v max v(xdut.xcore.p6)
+  meas tran vlast_max_v max v(xdut.xcore.xlin.p18)
   let tfire_ms = t_rise * 1e3
   echo "t_fire_ms = $&tfire_ms"
   wrdata startup.txt v(vcp) v(strobe) v(drain)

@@ -18,8 +18,8 @@ xosc vin vss stop done clk ring_osc
 xclk vin vss clk phi1 phi1b phi2 phi2b clk_gen
 
 * charge pump
-xcc vin vss phi1 phi1b phi2 phi2b p1 p2 p3 p4 p5 p6 p1b p2b p3b p4b p5b p6b cp_cc
-xlin vin vss phi1 phi1b phi2 phi2b p1 p2 p3 p4 p5 p6 p1b p2b p3b p4b p5b p6b vcp cp_lin
+xcc vin vss phi1 phi1b phi2 phi2b p6 cp_cc
+xlin vin vss phi1 phi1b phi2 phi2b p6 vcp cp_lin
 
 * estimated wire loads
 * clk and phases run the length of both pump blocks, about 600 um of met2 each
@@ -29,18 +29,7 @@ cwphi1b phi1b vss 60f
 cwphi2 phi2 vss 60f
 cwphi2b phi2b vss 60f
 
-* stage taps cross from cp_cc into the shifters of cp_lin
-cwp1 p1 vss 30f
-cwp2 p2 vss 30f
-cwp3 p3 vss 30f
-cwp4 p4 vss 30f
-cwp5 p5 vss 30f
+* stage 6 output crosses into cp_lin
 cwp6 p6 vss 30f
-cwp1b p1b vss 30f
-cwp2b p2b vss 30f
-cwp3b p3b vss 30f
-cwp4b p4b vss 30f
-cwp5b p5b vss 30f
-cwp6b p6b vss 30f
 cwvcp vcp vss 50f
 .ends

@@ -14,7 +14,7 @@ POINTS = ("lo", "hi")
 
 
 def drift_names(text, point):
-    names = sorted(set(re.findall(rf"^\s*(drift_{point}_\w+)\s*=", text, re.M)))
+    names = sorted(set(re.findall(rf"^\s*(drift\d+_{point})\s*=", text, re.M)))
     if not names:
         raise MeasureError(f"no stage drifts printed for the {point} point")
     return names

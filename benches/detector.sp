@@ -1,0 +1,51 @@
+detector trip, strobe edge and standby current
+
+* store charged through 1 Mohm, 0.1 V/ms with a 3 ms rest at 0.6 V
+vchg chg 0 pwl(0 0 6m 0.6 9m 0.6 13m 1.0)
+rchg chg vcp 1meg
+xcstore vcp 0 sky130_fd_pr__cap_mim_m3_1 w=245 l=245
+vsense vcp vdet 0
+
+xdut vdet 0 dis done stop strobe det_strobe
+vdis dis 0 0
+vdone done 0 0
+
+* loads: switch gate, ring stop device, wires
+xcgate strobe 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xstopload 0 stop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwstop stop 0 20f
+cwstrobe strobe 0 30f
+cwvcp vcp 0 100f
+
+ehalf half 0 vcp 0 0.5
+
+* the strobe edge is crossed in one step unless breakpoints come often, so an
+* oscillator that runs only while the strobe is high sets one every 10 ns
+estep pace_in 0 strobe 0 1
+apace pace_in pace_out pacer
+.model pacer square(cntl_array=[0 0.2 0.3 2] freq_array=[1 1 50meg 50meg] out_low=0 out_high=1 rise_time=1n fall_time=1n)
+rpace pace_out 0 1k
+
+.tran 2u 13m
+.save v(vcp) v(strobe) v(half) i(vsense)
+
+* standby is taken once the rest has settled; edge thresholds follow the strobe's own high level
+.control
+run
+meas tran standby avg i(vsense) from=7.5m to=9m
+let standby_na = standby*1e9
+echo "standby_na = $&standby_na"
+meas tran t_up when v(strobe)=v(half) rise=1 td=1m
+meas tran t_down when v(strobe)=v(half) fall=1 td=1m
+meas tran trip_v find v(vcp) at=$&t_up
+let width_us = (t_down-t_up)*1e6
+echo "width_us = $&width_us"
+meas tran v_high max v(strobe) from=$&t_up to=$&t_down
+let level90 = 0.9*v_high
+let level10 = 0.1*v_high
+meas tran fall trig v(strobe) val=$&level90 fall=1 td=$&t_up targ v(strobe) val=$&level10 fall=1 td=$&t_up
+let fall_ns = fall*1e9
+echo "fall_ns = $&fall_ns"
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* oscillator period from a first, coarse run, so that the measured run can use
+* a step of a fiftieth of a cycle at any corner
+setplot const
+stop after $&maxpoints
+stop when v(xdut.xcore.clk) > $&vhalf
+tran 10u 1000 0 1m
+let rises = 1
+while rises < 4
+  if length(time) >= maxpoints
+    break
+  end
+  delete all
+  stop after $&maxpoints
+  stop when v(xdut.xcore.clk) < $&vhalf
+  resume
+  delete all
+  stop after $&maxpoints
+  stop when v(xdut.xcore.clk) > $&vhalf
+  resume
+  let rises = rises + 1
+end
+delete all
+let pa = -1
+let pb = -1
+meas tran pa when v(xdut.xcore.clk)=$&vhalf rise=3
+meas tran pb when v(xdut.xcore.clk)=$&vhalf rise=4
+let tmax = (pb - pa) / 50
+if pa < 0 or pb <= pa
+  let tmax = -1
+  echo "no oscillator period found in the first run"
+end
+set steplimit = "$&tmax"
