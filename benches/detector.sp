@@ -1,6 +1,6 @@
 detector trip, strobe edge and standby current
 
-* store charged through 1 Mohm, 0.1 V/ms with a 3 ms rest at 0.6 V
+* store charged through 1 Mohm at 0.1 V/ms, with a 3 ms rest at 0.6 V
 vchg chg 0 pwl(0 0 6m 0.6 9m 0.6 13m 1.0)
 rchg chg vcp 1meg
 xcstore vcp 0 sky130_fd_pr__cap_mim_m3_1 w=245 l=245
@@ -26,6 +26,9 @@ apace pace_in pace_out pacer
 .model pacer square(cntl_array=[0 0.2 0.3 2] freq_array=[1 1 50meg 50meg] out_low=0 out_high=1 rise_time=1n fall_time=1n)
 rpace pace_out 0 1k
 
+* with the default 1 uV node tolerance some mismatch samples spent minutes in
+* Newton failures while vcp was below a few millivolts
+.option vntol=10u
 .tran 2u 13m
 .save v(vcp) v(strobe) v(half) i(vsense)
 

@@ -1,8 +1,12 @@
-detector modes: power-up ramps, retry, dis and done
+detector modes: power-up slopes, retry, dis and done
 
-* one copy of the detector per power-up slope, 0.1 V/us and 0.7 V/us, with the
-* same schedule afterwards: fall below the reset, slow second rise, a rise with
-* dis high, and a rise with done high
+* Two copies of the detector see the same schedule except the power-up slope,
+* 0.1 V/us for the first and 0.7 V/us for the second. After the first strobe at
+* 1.2 V the store falls below the reset and rests there for 2.5 ms, since the
+* reset takes about 2 ms at ss 0 C. It then rises at 0.1 V/ms for the second
+* strobe. dis is raised at 0.95 V and held through a fall to 0.3 V and a rise
+* back. done is raised at 0.95 V and held through a fall below the reset and a
+* rise past the trip.
 .param t1=12u t1f=1.714u
 
 vsrc1 src1 0 pwl(0 0 {t1} 1.2 400u 1.2 465u 0.55 2465u 0.35 5000u 0.35 11000u 0.95 11065u 0.3 11500u 0.3
@@ -36,9 +40,12 @@ xstopload2 0 stop2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 cwstop2 stop2 0 20f
 cwstrobe2 strobe2 0 30f
 
-* strobe counters: the strobe against half of vcp clocks a three-bit ripple counter
-bhigh1 high1 0 v=v(strobe1)-0.5*v(vcp1)
-bhigh2 high2 0 v=v(strobe2)-0.5*v(vcp2)
+ehalf1 half1 0 vcp1 0 0.5
+ehalf2 half2 0 vcp2 0 0.5
+
+* strobe counters: a strobe 20 mV above half of vcp clocks a three-bit ripple counter
+bhigh1 high1 0 v=v(strobe1)-0.5*v(vcp1)-0.02
+bhigh2 high2 0 v=v(strobe2)-0.5*v(vcp2)-0.02
 aclock [high1 high2] [clk1 clk2] sense
 .model sense adc_bridge(in_low=0 in_high=0)
 apull one pullup
@@ -59,8 +66,9 @@ bcount2 count2 0 v=v(b20)+2*v(b21)+4*v(b22)
 bfire1 fire1 0 v=(v(vcp1)>0.2 && v(strobe1)>0.5*v(vcp1)) ? v(vcp1) : 5
 bfire2 fire2 0 v=(v(vcp2)>0.2 && v(strobe2)>0.5*v(vcp2)) ? v(vcp2) : 5
 
+.option vntol=10u
 .tran 5u 18000u
-.save v(vcp1) v(vcp2) v(strobe1) v(strobe2) v(stop1) v(stop2) v(high1) v(high2) v(count1) v(count2) v(fire1) v(fire2)
+.save v(vcp1) v(vcp2) v(strobe1) v(strobe2) v(half1) v(half2) v(stop1) v(stop2) v(count1) v(count2) v(fire1) v(fire2)
 
 .control
 run
@@ -70,26 +78,28 @@ foreach case 1 2
   else
     set tag = "_fast"
   end
-  * a failed measure would keep the other case's value, so start clean
-  unlet n0 n1 n2 n3 n4 n5 n6 trip2 up1 up2 up3 up4 low1 low2 low3 low4 lows fire_low
+  * a failed measure would keep the other copy's value, so start clean
+  unlet n0 n1 n2 n4 n5 n6 first second with_dis with_done first_v trip2
+  unlet up1 up2 up3 up4 low1 low2 low3 low4 lows stop_low fire_low
 
   meas tran n0 find v(count$case) at=1u
   meas tran n1 find v(count$case) at=5000u
   meas tran n2 find v(count$case) at=10950u
-  meas tran n3 find v(count$case) at=10950u
   meas tran n4 find v(count$case) at=12300u
   meas tran n5 find v(count$case) at=12350u
   meas tran n6 find v(count$case) at=17900u
   let first = floor(n1-n0+0.5)
   let second = floor(n2-n1+0.5)
-  let with_dis = floor(n4-n3+0.5)
+  let with_dis = floor(n4-n2+0.5)
   let with_done = floor(n6-n5+0.5)
   echo "strobes_first$tag = $&first"
   echo "strobes_second$tag = $&second"
   echo "dis_strobes$tag = $&with_dis"
   echo "done_strobes$tag = $&with_done"
 
-  meas tran trip2 find v(vcp$case) when v(high$case)=0 rise=1 td=5000u
+  meas tran first_v find v(vcp$case) when v(strobe$case)=v(half$case) rise=1 td=1u
+  echo "fire1_v$tag = $&first_v"
+  meas tran trip2 find v(vcp$case) when v(strobe$case)=v(half$case) rise=1 td=5000u
   echo "trip2_v$tag = $&trip2"
 
   * stop while vcp is still below 0.55 V on each rise
@@ -105,7 +115,7 @@ foreach case 1 2
   let stop_low = vecmax(lows)
   echo "stop_low_max_v$tag = $&stop_low"
 
-  * lowest vcp at any strobe; printed only where there was one
+  * lowest vcp at any strobe, printed only where there was one
   meas tran fire_low min v(fire$case)
   if n6 - n0 > 0.5
     echo "fire_min_v$tag = $&fire_low"

@@ -1,7 +1,7 @@
 chugstart start-up into the converter switch
 .include ../cells/chugstart.spice
 .csparam vhalf = {vdd/2}
-.csparam maxpoints = 600000
+.csparam maxpoints = 30000
 * below 150 mV the store and the pump start preloaded near the trip point
 .param preload = {vdd < 0.15 ? 1 : 0}
 .param vstore = {0.55 * preload}
@@ -18,8 +18,11 @@ lcoil vin lx 220u
 rcoil lx drain 6.9
 xswitch drain strobe 0 0 sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
 cgate strobe 0 2p
-* switch drain, diode and pad
+* the rest of the converter at the switch drain: its off diode, pad and bleed
+* the bleed damps the coil's 5 MHz ring, which otherwise forces 10 ns steps
+* after every clock edge and costs more than the whole pump
 cdrain drain 0 5p
+rdrain drain 0 100k
 
 .ic v(vcp)={vstore}
 * pump stage outputs on the loaded line from vin to one diode above the store

@@ -20,20 +20,20 @@ xs18 p17 p18 plate1 plate2 cp_lin_stage
 
 * output diode in its own p-well on vcp, inside a deep n-well on vcp
 * wide and lvt: about 0.2 V at a few nA
-xdiode p18 p18 vcp vcp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode p18 p18 vcp vcp sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 .ends
 
 .subckt cp_lin_stage in out platex platey
 
-* input switches, isolated p-well on the stage input
-* 0.1 V of gate drive only: wide to settle 5 pF within a half period
-xnx x y in in sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
-xny y x in in sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
+* input switches in an isolated p-well on the stage input
+* 0.1 V of gate drive: wide enough to pass the loaded step in a half period near 700 Hz,
+* l=0.5 for a better on/off ratio than the minimum length
+xnx x y in in sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xny y x in in sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 
 * output switches, n-well on the stage output
-* l=0.5 for a better on/off ratio at the fast corner
-xpx out y x out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpy out x y out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx out y x out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpy out x y out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * branch capacitors, 5 pF
 xcx x platex sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -46,8 +46,8 @@ xcy y platey sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xn0 a0 in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp0 a0 in vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* taper by four in copies of one balanced pair: 8/0.15 nfet against 0.6/1 pfet
-* switches at vin/2 at 100 mV, where the narrow pfet bins make other ratios drift
+* taper by four in copies of one pair, 8/0.15 nfet against 0.6/1 pfet, which
+* switches at vin/2 at 100 mV; other ratios drift with the narrow pfet bins
 xn1 a1 a0 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 xp1 a1 a0 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=1
 xn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
@@ -58,7 +58,7 @@ xn4 a4 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xp4 a4 a3 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=64
 xn5 a5 a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=256
 xp5 a5 a4 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=256
-* last stage: 12 stages of plates, about 64 pF, slew in about 40 us at tt
+* last stage: 12 stages of plates, about 60 pF, slew in about 40 us at tt
 xn6 out a5 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1024
 xp6 out a5 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=1024
 .ends

@@ -1,98 +1,102 @@
 .subckt det_strobe vcp vss dis done stop strobe
 
-* reference
-xrsw top dis vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2 top top ref vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xroff ref dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcref vcp ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* reference, a stack of two equal nfet diodes that sits near 0.45 of vcp
+xrefsw reftop dis vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off with dis, drop under 1 mV
+xrefhi reftop reftop ref vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to xreflo, 24 um2 for matching
+xreflo ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 pA at vcp 0.75 V, tt
+xrefoff ref dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* ref follows vcp through this capacitor on fast ramps, where the stack alone would lag by milliseconds
+xcref vcp ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, about the gate load of ref
 
 * trip comparator
-xpa hi vss vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna hi ref vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=12 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xnhs hi hib hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnh hs ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpi1 hib hi vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xni1 hib hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpi2 hit hib vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xni2 hit hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xchi hi vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xtrippu trip vss vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the trip, 16 um2 for matching
+xtrippd trip ref vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=12 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ ratio to xtrippu puts the trip near 0.76 V
+xhystsw trip trip_n hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xhyst hyst ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 mV of hysteresis
+* the pfet drain junction couples trip to vcp, so this load keeps it low on a 0.7 V/us ramp
+xctrip trip vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
+xtripinvp trip_n trip vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtripinvn trip_n trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low leakage
+xtripbufp tripped trip_n vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtripbufn tripped trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* reset comparator, live only while fired
-xpb lo vss vcp vcp sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnb lo fire bs vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbd bs bs vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpi3 below lo vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xni3 below lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnhr hi below vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset comparator
+* its sink is a wider copy of the reference stack, switched on by fire. A mirror of ref carries
+* only femtoamperes near 0.45 V at ss 0 C, and this copy would cost 5 nA of standby if left on.
+xlowpu low vss vcp vcp sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the reset near 0.47 V, tt
+xlowpd low fire lowtail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switched stack, upper
+xlowtail lowtail lowtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switched stack, lower
+xlowinvp below low vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt to pull up at 0.4 V, ss
+xlowinvn below low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
+xtripclr trip below vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the trip node on reset
 
 * arm latch, set while the trip comparator reads low
-xpa0 an0 dis vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpa1 an1 below an0 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpa2 arm armb an1 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna0 arm dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xna1 arm below vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xna2 arm armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpa3 an2 hib vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpa4 armb arm an2 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna3 armb hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xna4 armb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcarmb vcp armb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xarmp0 arm_s0 dis vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
+xarmp1 arm_s1 below arm_s0 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
+xarmp2 arm arm_n arm_s1 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
+xarmn0 arm dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xarmn1 arm below vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xarmn2 arm arm_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xarmp3 arm_s2 trip_n vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+xarmp4 arm_n arm arm_s2 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+xarmn3 arm_n trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xarmn4 arm_n arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, powers up unarmed
+xcarmn vcp arm_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, powers up unarmed
 
 * fire latch, set by a trip while armed
-xpf0 fn0 dis vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpf1 fn1 below fn0 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpf2 fire fireb fn1 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnf0 fire dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnf1 fire below vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf2 fire fireb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpf3 fn2 hit vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpf4 fn2 arm vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpf5 fireb fire fn2 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnf3 fireb hit fn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnf4 fn3 arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnf5 fireb fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcfire fire vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcfireb vcp fireb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xfirep0 fire_s0 dis vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
+xfirep1 fire_s1 below fire_s0 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
+xfirep2 fire fire_n fire_s1 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
+xfiren0 fire dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xfiren1 fire below vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets at 0.4 V, ss
+xfiren2 fire fire_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xfirep3 fire_s2 tripped vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xfirep4 fire_s2 arm vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xfirep5 fire_n fire fire_s2 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xfiren3 fire_n tripped fire_s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series
+xfiren4 fire_s3 arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series
+xfiren5 fire_n fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xcfire fire vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, powers up unfired
+xcfiren vcp fire_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, powers up unfired
 
 * stop driver
-xpi5 firen fire vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xni5 firen fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpi6 stop firen vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xni6 stop firen vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnsr stop below vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcfiren vcp firen sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcstop stop vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xstopinvp stop_n fire vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt to pull up at 0.4 V, ss
+xstopinvn stop_n fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xstopp stop stop_n vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one ring gate and wire
+xstopn stop stop_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds stop low
+xstopclr stop below vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops stop at once on reset
+xcstopn vcp stop_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, keeps stop low on a fast ramp
+xcstop stop vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, keeps stop low on a fast ramp
 
-* pulse timer
-xtpre tim fire vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap vcp tim sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xtd1 tim fire td1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtd2 td1 fire vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpi7 late tim vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xni7 late tim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtfb1 tim late tfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtfb2 tfb fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpi9 endb late vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xni9 endb late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pulse timer, 10 us at tt
+xtimerpre timer fire vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xctimer vcp timer sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF
+xtimerhi timer fire timer_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 nA at vcp 0.75 V, tt
+xtimerlo timer_s fire vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ w=0.42 has no operating point at ss 0 C
+xlatep late timer vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ threshold near 0.4 of vcp
+xlaten late timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near 0.4 of vcp
+xtimerfb timer late timer_fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ snaps the timer once late
+xtimerfbsw timer_fb fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback only while fired
+xlatebufp late_n late vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xlatebufn late_n late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast fall
 
 * strobe predriver, low while fired and not late
-xps1 pre fire vcp vcp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xps2 pre endb vcp vcp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns1 pre fire sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns2 sn1 endb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrivep0 drive_n fire vcp vcp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF output gates in 20 ns
+xdrivep1 drive_n late_n vcp vcp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF output gates in 20 ns
+xdriven0 drive_n fire drive_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+xdriven1 drive_s late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 
 * strobe output, held low by done
-xpo1 on1 done vcp vcp sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpo2 strobe pre on1 vcp sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xno1 strobe pre vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xno2 strobe done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutp0 out_s done vcp vcp sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 pF to vcp in 1 us, l=0.2 for leakage
+xoutp1 strobe drive_n out_s vcp sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 pF to vcp in 1 us, l=0.2 for leakage
+xoutn0 strobe drive_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 pF fall in 20 ns at ss 0 C
+xoutn1 strobe done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds strobe low
 
-* shunt clamp
-xcl1 cl1 cl1 vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl2 clg clg cl1 cl1 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl3 clg clg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcl4 vcp clg vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* shunt clamp, two pfet diodes and an nfet diode whose current a wide nfet copies
+xclamp0 clamp_s clamp_s vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well
+xclamp1 clamp_g clamp_g clamp_s clamp_s sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well
+xclamp2 clamp_g clamp_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input
+xclamp3 vcp clamp_g vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 3 uA at 1.71 V, ff 70 C
 
 .ends

@@ -211,3 +211,11 @@ def test_garbled_output_writes_no_table(kit, monkeypatch, capsys):
     assert tables.main([str(output)]) == 1
     assert "not numeric" in capsys.readouterr().err
     assert not list(output.glob("*.csv"))
+
+
+def test_missing_output_file_fails_with_its_name(kit, monkeypatch, capsys):
+    bin_folder = fake_ngspice(kit / "bin", "exit 0\n")
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    assert tables.main([str(kit / "out")]) == 1
+    assert "was not written" in capsys.readouterr().err
+    assert not list((kit / "out").glob("*.csv"))

@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again after a second reading
+of the plan and the specification. Each finding below gives the failing
+case, its severity, the fix or the reason for none, the test or run that
+covers it, and its result so far. Results name the run that made them. All
+figures are from schematic simulations with estimated wire loads; nothing
+has been extracted yet.
+
+Spread of the oscillator
+------------------------
+
+The spread F is the ring frequency at tt over slow at 100 mV. It was taken
+from the device tables (``make tables``) and the osc bench before the pump
+was sized:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - tt, 100 mV
+     - slow, 100 mV
+     - fast, 100 mV
+     - F
+     - Run
+   * - 17 stages, 0.63/20 pfet (held swing at every corner)
+     - 22.6 Hz
+     - 0.29 Hz
+     - 938 Hz
+     - 79
+     - ``signoff sim signoff/chugstart.toml osc``, first ring
+   * - 9 stages, 0.42/2 pfet (the first cut of the whole macro)
+     - 772 Hz
+     - no oscillation
+     - no phases
+     - not defined
+     - ``signoff sim signoff/chugstart.toml osc``, current ring
+
+F is above 60, the point past which the plan says the slow rows and the
+input current at tt cannot all hold with this topology. The plan's absolute
+frequencies are also out of reach: nfet_01v8_lvt carries about 4 to 10 pA/um
+at |Vgs| = |Vds| = 0.1 V at tt, about a thousandth of pfet_01v8_lvt, so even
+an inverter that drives only its own gate cannot pass about 11 kHz at tt.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 14 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result so far
+   * - R1
+     - The slow corner is 50 to 100 times slower than tt, so a pump sized
+       at tt misses power and start-up time at slow.
+     - blocking
+     - Measure F first and size at slow. Measured F = 79 with a ring that
+       swings at every corner, at 22.6 Hz at tt. That ring left the pump
+       below the detector's own draw, so the first cut uses a faster ring
+       that works at tt only.
+     - osc at every corner, pump p_out at slow
+     - open: swing met at tt only; p_out missed (pending)
+   * - R2
+     - Linear-section switches driven straight from an earlier stage never
+       turn off.
+     - blocking
+     - The first cut uses cross-coupled latch stages, whose switches are
+       gated by the opposite branch and turn off at zero gate drive. The
+       plan's dynamic level shifters are not built.
+     - pump vcp_open
+     - open (pending)
+   * - R3
+     - The output diode's drop was missing from the budgets.
+     - major
+     - A wide lvt NMOS diode in its own p-well on vcp; the pump bench prints
+       diode_mv and the current at 1.1 V.
+     - pump diode_mv, i_11_na
+     - measured, see the pump rows
+   * - R4
+     - Gate drive was quoted at no load.
+     - major
+     - Latch stages give every switch the branch swing, about 0.1 V, loaded
+       or not. Sizes were set for a half period at the loaded point.
+     - pump at 0.6 V
+     - open: p_out missed
+   * - R5
+     - A 200 mV start from 0 V outruns the detector.
+     - major
+     - The startup bench runs 200 mV from 0 V at every corner and prints the
+       last pump node's maximum; detector_modes ramps at 0.1 and 0.7 V/us.
+     - startup vcp_max, detector_modes
+     - see the rows
+   * - R6
+     - Retry by supply collapse races the pump restart.
+     - major
+     - Reset by a second threshold near 0.45 V; only the trip comparator
+       sets the latch after a completed reset.
+     - detector_modes strobes_first, strobes_second, trip2_v
+     - see the rows
+   * - R7
+     - A trip set by lvt thresholds leaves the 0.6 to 0.9 V window.
+     - major
+     - Reference and comparator of nfet_01v8 and pfet_01v8.
+     - detector trip, 30 samples at each corner
+     - see the rows
+   * - R8
+     - dis high above 130 mV overstresses vcp.
+     - minor
+     - dis is allowed only up to 120 mV of input (port table).
+     - none
+     - documented
+   * - R9
+     - The 80 mV row did not test a start from 0 V.
+     - minor
+     - ``make start80`` for a full start at 80 mV.
+     - start80
+     - not built (pending)
+   * - S1
+     - No run starts from 0 V at 100 mV with the detector active, so a half-
+       valid stop level could hold the ring and block a cold start.
+     - major
+     - Stop and done pull the ring through stacks of four regular-Vt
+       nfets, which leave the ring running with 0.3 V on their gates.
+       The full start from 0 V into 10 pF with the detector on is not run.
+     - detector_modes stop_low_max_v; a full-start bench
+     - partly: stop level checked, full start not built (pending)
+   * - S2
+     - 100-cycle windows from 0 V or from no-load levels read stored charge
+       as delivered power.
+     - major
+     - The pump bench preloads the loaded line at each held point and
+       refuses a figure unless the output current and the output current
+       plus the charge still entering the ladder agree within 5 %.
+     - pump settle_lo_pct, settle_hi_pct
+     - in place
+   * - S3
+     - The cold-start model leaves out the detector's current from V_CP,
+       which rises near the trip.
+     - major
+     - The detector draws 66 pA at 0.55 V, 88 pA at 0.6 V, 0.29 nA at
+       0.7 V and 0.66 nA at 0.75 V (tt, first detector). The model is not
+       built; the current must enter it as a load on V_CP.
+     - model
+     - not built (pending)
+   * - S4
+     - The macro keeps strobing after the converter has taken over.
+     - major
+     - Input done, from the converter's supply, stops the ring through its
+       own stack and holds strobe low at any V_CP.
+     - detector_modes done_strobes
+     - see the rows
+   * - S5
+     - The 3 us stop budget uses the slowest slew, and V_CP has no clamp.
+     - major
+     - detector_modes also ramps at 0.7 V/us; a shunt clamp on vcp sits in
+       det_strobe.
+     - detector_modes, startup vcp_max
+     - see the rows

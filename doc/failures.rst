@@ -1,0 +1,102 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from
+schematic simulations at the typical corner unless another corner is named.
+
+Oscillator and clocks
+---------------------
+
+Ring stuck high at 100 mV
+   A five-stage ring with a 2/0.35 pfet_01v8_lvt and a 0.42/0.15
+   nfet_01v8_lvt never oscillated. At |Vgs| = |Vds| = 0.1 V the pfet carries
+   about 5 nA/um and the nfet about 4 pA/um, so every stage sat high. The
+   pfet was made long and narrow (P/N set from the device tables).
+
+Ring stalled at slow
+   At ss and 0 C the ring's pfet sources about 0.02 pA, as much as the
+   default gmin of 1e-12 S sinks across each junction. ``gmin=1e-15`` is set
+   for every simulation in the sign-off configuration.
+
+No P/N ratio worked at both ends with short pfets
+   With a pfet length of 2 to 8 um, pfet_01v8_lvt leakage at ff and 70 C beat
+   the pull-down, while the pull-up at ss and 0 C was too weak. The ring uses
+   a 20 um pfet with P/N of 1.5.
+
+Phase 1 never fired with a five-stage ring
+   The non-overlap hold-off path was longer than half the clock period. The
+   ring was lengthened to 17 stages.
+
+Phases stuck 10 % above ground at fast, 100 mV
+   The phase drivers' pfet leakage beat their pull-down, so both phases sat
+   high together. The drivers use 0.15 um nfets against a 20 um pfet.
+
+NAND pulled down only halfway at fast
+   The series pull-down lost its drive at 100 mV. The pull-downs were widened
+   and a restoring inverter follows each NAND.
+
+Phase 1 shrank at slow
+   The clk inverter's delay skewed one phase against the other. The clk
+   inverter was made much larger than its load.
+
+A single stop NMOS stalled the ring at 0.25 V
+   At 100 mV the ring's pull-up is weaker than even a minimum nfet_01v8 at a
+   few hundred mV of gate drive. The stop and done pull-downs are stacks of
+   four, and the stage they pull is nine units wide.
+
+Wide stage 17 lost swing at slow
+   A single 4.2/6.3 device pair fell into other model bins, and stage 1 went
+   high to only 16 % of vin. Stage 17 is built of parallel unit devices.
+
+Oscillator frequency far below plan
+   The plan assumed 280 kHz at tt and 10 kHz at slow. The ring runs at
+   22.6 Hz at tt and 0.29 Hz at slow (osc bench, schematic). Even an lvt
+   inverter loaded only by its own gate cannot pass about 11 kHz at tt, and
+   the 20 um pfets needed for swing at every corner cost another factor of
+   100 to 500. The spread F = f_tt / f_slow is 79, above the plan's limit
+   of 60. This is not fixed; see the design review.
+
+Charge pump
+-----------
+
+Level-shifted complementary pump collapsed
+   A first cut of the cross-coupled complementary section timed each switch
+   gate from the clock through a chain of inverters between pump nodes. The
+   levels were right in the first cycle (p6 0.59/0.64 V, n6 -0.60/-0.44 V,
+   gate -0.53/+0.18 V) but the negative pump collapsed to positive voltages
+   within three to five cycles. The shifters' crowbar and load charge flowed
+   from P nodes into N nodes faster than 1 pF negative stages with weak NMOS
+   switches could return it. A 20 um driver on a chain stage alone took about
+   130 fC a cycle from n6. The section was replaced by latch stages for the
+   first cut of the whole macro, and the complementary gate boost is open.
+
+Gates timed from their own pump nodes never turned off
+   In the same attempt, a gate driven from its own stage's nodes stayed on,
+   because every node pair moves together at a plate edge. Gates were then
+   timed from the clock, which led to the failure above.
+
+Driver chain lost swing after three stages
+   Driver pfets were sized from the per-um table, which was taken at
+   w = 1 um. Wide nfets carry about 2.5 times more current per um than a
+   1 um device, and narrow pfets fall into stronger bins, so stages 4 and 5
+   switched at the wrong level and the plates never moved. The chain now
+   tapers in copies (m) of one pair, 8/0.15 nfet against 0.6/1 pfet, which
+   switches at vin/2.
+
+Wide driver had no model
+   nfet_01v8_lvt at w = 2048 um has no model bin ('could not find a valid
+   modelname'). Wide devices are copies of an 8 um device.
+
+Latch stages leaked back through the non-overlap gap
+   With plates driven by the non-overlapping phases, both branch nodes of a
+   latch stage sit low during the gap, and both output PMOS conduct from the
+   stage output back into them. The two plates are now driven from phi1 and
+   its complement.
+
+Latch stages lost half their step at 22 Hz
+   With single 200/0.15 nfet and 10/0.35 pfet switches, a stage gave about
+   0.05 V at 22 Hz against 0.093 V at 500 Hz: the switches' off current over
+   a 22 ms half period was a large share of the 0.5 pC that a stage moves.
+   The switches are now stacked pairs of 8/1 nfet and 0.42/2 pfet, sized for
+   the ring's frequency, which gave 0.093 V a stage at 22 Hz in a four-stage
+   run with ideal clocks and an open-circuit V_CP near 1.58 V for all 18.
