@@ -1,7 +1,9 @@
 detector trip, strobe edge and standby current
 
-* store charged through 1 Mohm at 0.1 V/ms, with a 3 ms rest at 0.6 V
-vchg chg 0 pwl(0 0 6m 0.6 9m 0.6 13m 1.0)
+* store charged through 1 Mohm at 0.1 V/ms, with a 3 ms rest at 0.6 V. The ramp
+* starts from an operating point at 50 mV: below that nothing conducts, and some
+* mismatch samples spent minutes in Newton failures at a few millivolts.
+vchg chg 0 pwl(0 0.05 5.5m 0.6 8.5m 0.6 12.5m 1.0)
 rchg chg vcp 1meg
 xcstore vcp 0 sky130_fd_pr__cap_mim_m3_1 w=245 l=245
 vsense vcp vdet 0
@@ -26,16 +28,16 @@ apace pace_in pace_out pacer
 .model pacer square(cntl_array=[0 0.2 0.3 2] freq_array=[1 1 50meg 50meg] out_low=0 out_high=1 rise_time=1n fall_time=1n)
 rpace pace_out 0 1k
 
-* with the default 1 uV node tolerance some mismatch samples spent minutes in
-* Newton failures while vcp was below a few millivolts
+* a 10 uV node tolerance, since the default 1 uV also stalled samples near 0 V
 .option vntol=10u
-.tran 2u 13m
+.tran 2u 12.5m
 .save v(vcp) v(strobe) v(half) i(vsense)
 
-* standby is taken once the rest has settled; edge thresholds follow the strobe's own high level
+* standby is averaged over the last 1.5 ms of the rest, and the edge thresholds
+* follow the strobe's own high level
 .control
 run
-meas tran standby avg i(vsense) from=7.5m to=9m
+meas tran standby avg i(vsense) from=7m to=8.5m
 let standby_na = standby*1e9
 echo "standby_na = $&standby_na"
 meas tran t_up when v(strobe)=v(half) rise=1 td=1m

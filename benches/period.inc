@@ -1,20 +1,21 @@
 * oscillator period from a first, coarse run, so that the measured run can use
 * a step of a fiftieth of a cycle at any corner
 setplot const
-stop after $&maxpoints
+let firstpoints = 20000
+stop after $&firstpoints
 stop when v(xdut.xcore.clk) > $&vhalf
-tran 10u 1000 0 1m
+tran 10u 100 0 10m
 let rises = 1
 while rises < 4
-  if length(time) >= maxpoints
+  if length(time) >= firstpoints
     break
   end
   delete all
-  stop after $&maxpoints
+  stop after $&firstpoints
   stop when v(xdut.xcore.clk) < $&vhalf
   resume
   delete all
-  stop after $&maxpoints
+  stop after $&firstpoints
   stop when v(xdut.xcore.clk) > $&vhalf
   resume
   let rises = rises + 1

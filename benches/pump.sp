@@ -3,7 +3,7 @@ chugstart pump load line with the detector disabled
 .csparam vhalf = {vdd/2}
 .csparam ncycles = 100
 .csparam window = 40
-.csparam maxpoints = 400000
+.csparam maxpoints = 20000
 .param vhold = 0.6
 
 * generator behind 4 ohm, 1 uF at vin

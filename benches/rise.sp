@@ -2,7 +2,7 @@ chugstart rise of V_CP over the first 200 oscillator cycles into 10 pF
 .include ../cells/chugstart.spice
 .csparam vhalf = {vdd/2}
 .csparam ncycles = 200
-.csparam maxpoints = 400000
+.csparam maxpoints = 20000
 
 * the pump blocks without the detector, on a 10 pF store
 .subckt rise_fixture vin vss vcp

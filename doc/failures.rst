@@ -100,3 +100,72 @@ Latch stages lost half their step at 22 Hz
    The switches are now stacked pairs of 8/1 nfet and 0.42/2 pfet, sized for
    the ring's frequency, which gave 0.093 V a stage at 22 Hz in a four-stage
    run with ideal clocks and an open-circuit V_CP near 1.58 V for all 18.
+
+Complementary gate boost, second attempt
+   Shared level ladders of seven inverters, inverter m running between
+   p(m-1) and n(m), gave every switch at least 0.4 V of drive when on and
+   none when off, with 5 pF negative stages and a plate latch timed by the
+   ladders. At tt it lifted p6 from 0.32 V to 0.54 V with V_CP held at
+   0.6 V, but only with the negative rails precharged: from 0 V, or from
+   the operating point, it never started, because the ladders, the plate
+   latch and the NMOS switches have no drive until p and n are apart, and
+   the ladders' crowbar current meanwhile loads the p nodes. Diode, clamp
+   and latch-stage seeds did not start it either. A 0.1 V start-up seed is
+   needed before this section can replace the latch stages.
+
+Boost timed through the slow plate drivers ran backwards
+   With the tapered plate drivers kept and only the gates timed from the
+   clock, the drivers' delay was 0.84 of a period, so the plates moved
+   against the gates and all p nodes settled near 0.19 V.
+
+Detector
+--------
+
+Trip rose with temperature
+   A pfet diode over an nfet diode as the reference gave a trip of 0.75 V
+   at 27 C and 0.88 to 0.97 V at 70 C. Two equal nfet diodes replaced it, and
+   process and temperature now partly cancel (0.726 to 0.789 V over the
+   three corners).
+
+Strobe fall read from one time step
+   ngspice crossed the strobe edge in one step, so the fall read 0.9 to
+   1.4 us. The detector bench sets a breakpoint every 10 ns while the strobe
+   is high, which gives 15 ns at tt, the same as with 2.5 ns pacing. The
+   start-up bench does the same.
+
+Fall quantised to 10 ns
+   Control-section measures keep 7 digits, so a fall taken as the difference
+   of two absolute times came in 10 ns steps. One trig/targ measure is used.
+
+Pulse timer powered up late
+   With the timer capacitor to vss and an ungated feedback nfet, the timer
+   came up in its late state, no strobe ever came and 1.45 nA flowed at
+   0.6 V. The capacitor now goes to vcp and the feedback is switched by fire.
+
+No operating point at ss and 0 C
+   nfet_01v8 at w = 0.42, l = 20 gives NaN at ss and 0 C with every node at
+   0 V. w = 0.5 is used.
+
+No first strobe on a fast ramp
+   On a 0.1 V/us power-up the trip node followed vcp through the pfet drain
+   junction, so the arm latch never armed. A 20 fF capacitor on the trip
+   node and a 200 fF capacitor from vcp to the reference fix it.
+
+Stop rose on a fast power-up
+   stop followed vcp up to 0.40 V because stop_n lagged. Capacitors now tie
+   stop_n to vcp and stop to vss.
+
+Reset never came at slow
+   A mirror of the reference carried femtoamperes near 0.45 V at ss and 0 C,
+   so the reset comparator sat near mid-rail. Its sink is now a separate
+   stack switched on by fire, which costs nothing in standby.
+
+Reset logic too weak at low V_CP
+   At ss and 0 C with V_CP at 0.35 to 0.45 V, regular pfets could not raise
+   the reset node within milliseconds. lvt pfets drive it, and an nfet
+   clears stop directly from it.
+
+Mismatch samples hung near 0 V
+   Four detector samples spent 3 to 16 minutes in Newton failures while
+   V_CP was below about 20 mV. The detector bench starts its ramp at 50 mV
+   with vntol = 10 uV.
