@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STARTUP_RUN := build/signoff/chugstart.sim.startup/spec/startup/tt_vdd_0.1
 
-.PHONY: check test signoff pending startup tables start80 clean
+.PHONY: check test signoff pending startup tables clean
 
 check: test signoff pending
 
@@ -20,14 +20,11 @@ pending:
 	@cat signoff/pending
 
 startup:
-	signoff sim signoff/chugstart.toml startup --corner tt
+	signoff sim signoff/chugstart.toml startup --corner tt --at vdd=0.1
 	$(PYTHON) tools/plot_startup.py $(STARTUP_RUN)/startup.txt build/startup_tt.png
 
 tables:
 	$(PYTHON) tools/tables.py build/tables
-
-start80:
-	signoff sim signoff/chugstart.toml start80 --corner tt --at vdd=0.08
 
 clean:
 	rm -rf build

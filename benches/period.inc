@@ -1,5 +1,5 @@
 * oscillator period from a first, coarse run, so that the measured run can use
-* a step of a fiftieth of a cycle at any corner
+* a step of a thirtieth of a cycle at any corner
 setplot const
 let firstpoints = 20000
 stop after $&firstpoints
@@ -25,7 +25,7 @@ let pa = -1
 let pb = -1
 meas tran pa when v(xdut.xcore.clk)=$&vhalf rise=3
 meas tran pb when v(xdut.xcore.clk)=$&vhalf rise=4
-let tmax = (pb - pa) / 50
+let tmax = (pb - pa) / 30
 if pa < 0 or pb <= pa
   let tmax = -1
   echo "no oscillator period found in the first run"

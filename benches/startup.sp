@@ -1,7 +1,8 @@
 chugstart start-up into the converter switch
 .include ../cells/chugstart.spice
 .csparam vhalf = {vdd/2}
-.csparam maxpoints = 30000
+* the full start at 200 mV does not finish within a CI run yet, so its limit is lower
+.csparam maxpoints = {vdd < 0.15 ? 40000 : 3000}
 * below 150 mV the store and the pump start preloaded near the trip point
 .param preload = {vdd < 0.15 ? 1 : 0}
 .param vstore = {0.55 * preload}
@@ -83,7 +84,8 @@ if v(strobe)[last] > 0.3
   wrdata startup.txt v(vcp) v(strobe) v(drain)
 else
   let tlast = time[last]
-  echo "startup: no strobe by $&tlast s ($&last time points)"
+  let vlast = v(vcp)[last]
+  echo "startup: no strobe by $&tlast s ($&last time points), V_CP at $&vlast V"
 end
 .endc
 .end

@@ -1,18 +1,45 @@
 .subckt det_strobe vcp vss dis done stop strobe
 
 * reference, a stack of two equal nfet diodes that sits near 0.45 of vcp
+* long devices are chains of l=20 segments, because w=0.42 at l=20 fails the model check at ss
+* (negative pclm), so the nfets are w=0.5
 xrefsw reftop dis vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off with dis, drop under 1 mV
-xrefhi reftop reftop ref vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to xreflo, 24 um2 for matching
-xreflo ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 pA at vcp 0.75 V, tt
+xrefhi0 reftop reftop refhi_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrefhi1 refhi_1 reftop refhi_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrefhi2 refhi_2 reftop refhi_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrefhi3 refhi_3 reftop refhi_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrefhi4 refhi_4 reftop refhi_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrefhi5 refhi_5 reftop refhi_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrefhi6 refhi_6 reftop refhi_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrefhi7 refhi_7 reftop ref vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eight in series, equal to xreflo
+xreflo0 ref ref reflo_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreflo1 reflo_1 ref reflo_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreflo2 reflo_2 ref reflo_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreflo3 reflo_3 ref reflo_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreflo4 reflo_4 ref reflo_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreflo5 reflo_5 ref reflo_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreflo6 reflo_6 ref reflo_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreflo7 reflo_7 ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 7 pA at vcp 0.75 V, tt
 xrefoff ref dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-* ref follows vcp through this capacitor on fast ramps, where the stack alone would lag by milliseconds
-xcref vcp ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, about the gate load of ref
+* the stack takes seconds to settle at ss 0 C, so a capacitive divider holds ref near 0.45 of vcp on
+* every ramp and the stack only trims it. The gate load of ref is about 400 fF.
+xcref vcp ref sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 650 fF
+xcrefbot ref vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 390 fF
 
 * trip comparator
-xtrippu trip vss vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the trip, 16 um2 for matching
-xtrippd trip ref vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=12 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ ratio to xtrippu puts the trip near 0.76 V
-xhystsw trip trip_n hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xhyst hyst ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 mV of hysteresis
+xtrippu0 vcp vss trippu_1 vcp sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippu1 trippu_1 vss trip vcp sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hvt, sets the trip
+xtrippd0 trip ref trippd_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd1 trippd_1 ref trippd_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd2 trippd_2 ref trippd_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd3 trippd_3 ref trippd_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd4 trippd_4 ref trippd_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd5 trippd_5 ref trippd_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd6 trippd_6 ref trippd_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd7 trippd_7 ref trippd_8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd8 trippd_8 ref trippd_9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrippd9 trippd_9 ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ten in series, ratio to xtrippu puts the trip near 0.75 V, tt
+xhystsw trip trip_n trippd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorts the top of xtrippd until the trip
 * the pfet drain junction couples trip to vcp, so this load keeps it low on a 0.7 V/us ramp
 xctrip trip vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 xtripinvp trip_n trip vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -26,7 +53,8 @@ xtripbufn tripped trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 
 xlowpu low vss vcp vcp sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the reset near 0.47 V, tt
 xlowpd low fire lowtail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switched stack, upper
 xlowtail lowtail lowtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switched stack, lower
-xlowinvp below low vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt to pull up at 0.4 V, ss
+xlowinvp0 below_s low vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series for leakage
+xlowinvp1 below low below_s vcp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt to pull up at 0.4 V, ss
 xlowinvn below low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
 xtripclr trip below vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the trip node on reset
 
@@ -97,6 +125,6 @@ xoutn1 strobe done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xclamp0 clamp_s clamp_s vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well
 xclamp1 clamp_g clamp_g clamp_s clamp_s sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well
 xclamp2 clamp_g clamp_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input
-xclamp3 vcp clamp_g vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 3 uA at 1.71 V, ff 70 C
+xclamp3 vcp clamp_g vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.1 uA at 1.8 V, ff 70 C
 
 .ends

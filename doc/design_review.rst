@@ -30,10 +30,16 @@ was sized:
      - 938 Hz
      - 79
      - ``signoff sim signoff/chugstart.toml osc``, first ring
-   * - 9 stages, 0.42/2 pfet (the first cut of the whole macro)
+   * - 9 stages, 0.42/2 pfet
      - 772 Hz
      - no oscillation
      - no phases
+     - not defined
+     - ``signoff sim signoff/chugstart.toml osc``, second ring
+   * - 9 stages, 0.42/1 pfet, 0.15 um nfets (the first cut of the whole macro)
+     - 1.41 kHz
+     - see the osc row
+     - see the osc row
      - not defined
      - ``signoff sim signoff/chugstart.toml osc``, current ring
 
@@ -143,9 +149,12 @@ Findings
      - The cold-start model leaves out the detector's current from V_CP,
        which rises near the trip.
      - major
-     - The detector draws 66 pA at 0.55 V, 88 pA at 0.6 V, 0.29 nA at
-       0.7 V and 0.66 nA at 0.75 V (tt, first detector). The model is not
-       built; the current must enter it as a load on V_CP.
+     - The first detector drew 66 pA at 0.55 V, 0.29 nA at 0.7 V and
+       0.66 nA at 0.75 V (tt, slow ramp), which stalled the whole macro
+       below the trip. The current one draws under 20 pA at tt and slow up
+       to the last 50 mV before the trip, and 48 pA there at tt (detector
+       current sweep, schematic). The model is not built; this current must
+       enter it as a load on V_CP.
      - model
      - not built (pending)
    * - S4

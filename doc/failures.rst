@@ -56,6 +56,18 @@ Oscillator frequency far below plan
    100 to 500. The spread F = f_tt / f_slow is 79, above the plan's limit
    of 60. This is not fixed; see the design review.
 
+Slow ring starved the pump
+   With the 17-stage ring at 22.6 Hz, the latch pump delivered about 6 pA
+   into V_CP held at 0.6 V (tt, ideal clocks at that frequency), while the
+   detector alone draws about 100 pA there. The store could never reach the
+   trip. The ring was cut to nine stages of a 0.42/2 pfet against a 4/0.5
+   nfet (772 Hz at tt), and then to a 0.42/1 pfet against a 6/0.15 nfet
+   (1.41 kHz at tt), at the cost of the swing at slow and fast.
+
+Seven stages left the clock generator without phases
+   With seven ring stages the non-overlap hold-off path was again longer
+   than half a period and phi1 never toggled. The ring keeps nine stages.
+
 Charge pump
 -----------
 
@@ -169,3 +181,47 @@ Mismatch samples hung near 0 V
    Four detector samples spent 3 to 16 minutes in Newton failures while
    V_CP was below about 20 mV. The detector bench starts its ramp at 50 mV
    with vntol = 10 uV.
+
+Detector drew more than the pump delivered
+   With V_CP ramped slowly at tt, the first detector drew 66 pA at 0.55 V,
+   0.29 nA at 0.7 V and 0.66 nA at 0.75 V, mostly in its reference stack
+   and trip comparator, while the first-cut pump delivers about 0.1 nA near
+   0.7 V. The reference and comparator are now chains of long devices
+   (8 and 10 segments of 0.5/20 nfet_01v8, two 0.5/20 pfet_01v8_hvt), which
+   cut the draw 30 to 40 times: under 20 pA at tt and slow up to the last
+   50 mV before the trip, where it averages 48 pA at tt.
+
+No model for long devices
+   nfet_01v8 has no model bin beyond l = 20 um, and at ss the model check
+   stops the run ('Pclm is not positive') for nfet_01v8 and pfet_01v8 at
+   w = 0.42 um and l = 20 um. Long devices are chains of l = 20 um segments
+   at w = 0.5 um.
+
+Late second trip at slow
+   After the current cut the second trip came at 0.917 V at slow: the
+   reference stack takes seconds to settle at ss and 0 C, so the reference
+   followed its charge history through the coupling capacitor. A 650/390 fF
+   capacitive divider now holds the reference near 0.45 of V_CP.
+
+Trip inverter crowbar (open)
+   With picoampere comparator currents the trip node crosses the following
+   inverter's threshold slowly, which costs about 80 pA in the last 5 mV
+   before the trip at tt. A longer inverter pfet cut it but let one fast
+   mismatch sample power up fired, so it was reverted.
+
+Clamp leakage (open)
+   No diode-stack clamp draws 20 pA or less at 1.2 V at tt and still about
+   1 uA at 1.8 V at fast: every stack tried has a ratio near 1500 between
+   those points, against 5e4 needed. The clamp now draws 1.13 uA at 1.8 V at
+   fast and 0.63 nA near 1.2 V at tt with dis high. A clamp with a gain
+   stage and a picoampere reference is needed.
+
+Whole macro stalls below the trip at tt (open)
+   From C_CP and the pump preloaded at 0.55 V, V_CP rose to 0.698 V in
+   1.03 s (about 1300 cycles of the 1.41 kHz ring) and stayed there, below
+   the 0.78 V trip. The pump in the macro delivers only 0.14 nA at 0.6 V and
+   draws 0.2 nA back at 1.1 V (pump bench, tt, ladder not yet settled),
+   while the same pump gave 111 pA at 0.7 V and an open-circuit level near
+   1.5 V with ideal complementary clocks at 680 Hz. The loss lies between
+   the clock generator's phases and the plates and is not yet located.
+   kick_tt is not met.

@@ -59,7 +59,28 @@ not in the circuit yet; two attempts and their failures are recorded in
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations with estimated wire loads, made
+by `signoff run signoff/chugstart.toml` on the commit that adds this table
+(tt: 100 mV, 27 C; slow: ss, 100 mV, 0 C; fast: ff, 70 C, 100 mV unless a
+row sets 200 mV). Nothing is extracted yet, and the averaged model does not
+exist yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| ring swing after a 0 V ramp | at least 70 % | 94 % at 1.41 kHz | no oscillation | no clock phases | open |
+| open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (-0.20 nA at 1.1 V) | ring stopped | pump reverses at 1.1 V | open |
+| power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | ring stopped | no settled figure | open |
+| input current while pumping | at most 16 uA | 0.048 uA | | | met |
+| strobe fall into 2 pF | at most 200 ns | 15.0 ns | 11.4 ns | 22.8 ns | met |
+| trip under mismatch, 30 samples | 0.6 to 0.9 V | 0.756 to 0.767 V | 0.841 to 0.849 V | 0.691 to 0.705 V, one sample does not fire | open |
+| highest V_CP from 0 V at 200 mV | at most 1.95 V | no strobe within the limit | no strobe | no strobe | open |
+| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.0 V (strobe at V_CP = 0.70 V, 195 ms) | | | met |
+| switch drain kick, every corner | at least 1 V | 4.0 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
+| V_CP after 200 cycles into 10 pF | at least 300 mV | 422 mV | ring stopped | 100 mV | open |
+| cold start, model | at most 60 ms | model not built | | | open |
+| model against transistors | at most 15 % | model not built | | | open |
+| detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.009 nA | 0.001 nA | 0.54 nA | met |
+| detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.801 V, stop at most 6 mV | second trip 0.868 V | second trip 0.720 V | met |
 
 ## Status
 
