@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STARTUP_RUN := build/signoff/chugstart.sim.startup/spec/startup/tt_vdd_0.1
@@ -12,7 +13,7 @@ test:
 signoff:
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  /usr/bin/time -f "signoff run $$config: %e s wall, %U s user" signoff run $$config; \
+	  time signoff run $$config; \
 	done
 
 pending:
