@@ -2,6 +2,9 @@
 * a step of a thirtieth of a cycle at any corner
 setplot const
 let firstpoints = 20000
+if maxpoints < firstpoints
+  let firstpoints = maxpoints
+end
 stop after $&firstpoints
 stop when v(xdut.xcore.clk) > $&vhalf
 tran 10u 100 0 10m

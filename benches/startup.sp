@@ -2,7 +2,7 @@ chugstart start-up into the converter switch
 .include ../cells/chugstart.spice
 .csparam vhalf = {vdd/2}
 * the full start at 200 mV does not finish within a CI run yet, so its limit is lower
-.csparam maxpoints = {vdd < 0.15 ? 40000 : 3000}
+.csparam maxpoints = {vdd < 0.15 ? 40000 : 1500}
 * below 150 mV the store and the pump start preloaded near the trip point
 .param preload = {vdd < 0.15 ? 1 : 0}
 .param vstore = {0.55 * preload}
