@@ -42,7 +42,7 @@ xtrippd9 trippd_9 ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.1
 xhystsw trip trip_n trippd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorts the top of xtrippd until the trip
 * the pfet drain junction couples trip to vcp, so this load keeps it low on a 0.7 V/us ramp
 xctrip trip vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
-xtripinvp trip_n trip vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtripinvp trip_n trip vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: the trip node crosses slowly, and the crowbar would outdraw the pump at tt
 xtripinvn trip_n trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low leakage
 xtripbufp tripped trip_n vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtripbufn tripped trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

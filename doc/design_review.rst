@@ -87,7 +87,7 @@ Findings
      - A wide lvt NMOS diode in its own p-well on vcp; the pump bench prints
        diode_mv and the current at 1.1 V.
      - pump diode_mv, i_11_na
-     - measured, see the pump rows
+     - 41 mV at 0.14 nA (tt); -0.20 nA at 1.1 V (tt), mostly the clamp
    * - R4
      - Gate drive was quoted at no load.
      - major
@@ -101,20 +101,21 @@ Findings
      - The startup bench runs 200 mV from 0 V at every corner and prints the
        last pump node's maximum; detector_modes ramps at 0.1 and 0.7 V/us.
      - startup vcp_max, detector_modes
-     - see the rows
+     - open: no figure at 200 mV within the bench's limit (pending)
    * - R6
      - Retry by supply collapse races the pump restart.
      - major
      - Reset by a second threshold near 0.45 V; only the trip comparator
        sets the latch after a completed reset.
      - detector_modes strobes_first, strobes_second, trip2_v
-     - see the rows
+     - met: one strobe per crossing, second trip 0.720 to 0.868 V
    * - R7
      - A trip set by lvt thresholds leaves the 0.6 to 0.9 V window.
      - major
      - Reference and comparator of nfet_01v8 and pfet_01v8.
      - detector trip, 30 samples at each corner
-     - see the rows
+     - 0.691 to 0.849 V over the corners; one fast sample does not fire
+       (pending)
    * - R8
      - dis high above 130 mV overstresses vcp.
      - minor
@@ -144,7 +145,8 @@ Findings
        refuses a figure unless the output current and the output current
        plus the charge still entering the ladder agree within 5 %.
      - pump settle_lo_pct, settle_hi_pct
-     - in place
+     - in place: at tt the points are 55 % and 32 % apart after 100 cycles,
+       so the bench gives no power or open-circuit figure (pending)
    * - S3
      - The cold-start model leaves out the detector's current from V_CP,
        which rises near the trip.
@@ -163,11 +165,12 @@ Findings
      - Input done, from the converter's supply, stops the ring through its
        own stack and holds strobe low at any V_CP.
      - detector_modes done_strobes
-     - see the rows
+     - met: no strobe with done high at any corner
    * - S5
      - The 3 us stop budget uses the slowest slew, and V_CP has no clamp.
      - major
      - detector_modes also ramps at 0.7 V/us; a shunt clamp on vcp sits in
        det_strobe.
      - detector_modes, startup vcp_max
-     - see the rows
+     - partly: both ramps met; vcp_max has no figure and the clamp leaks
+       0.2 nA at 1.1 V at tt (pending)

@@ -206,8 +206,11 @@ Late second trip at slow
 Trip inverter crowbar (open)
    With picoampere comparator currents the trip node crosses the following
    inverter's threshold slowly, which costs about 80 pA in the last 5 mV
-   before the trip at tt. A longer inverter pfet cut it but let one fast
-   mismatch sample power up fired, so it was reverted.
+   before the trip at tt, and with it the whole macro stalled just below
+   the trip (no strobe in the sign-off run). A 0.42/4 inverter pfet cut it
+   to about 33 pA and the macro fires at tt, but mismatch sample 25 at fast
+   then gives no strobe in the detector bench, most likely a latch set
+   during power-up. The long pfet is kept and the trip row is open.
 
 Clamp leakage (open)
    No diode-stack clamp draws 20 pA or less at 1.2 V at tt and still about

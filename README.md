@@ -82,6 +82,14 @@ exist yet.
 | detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.009 nA | 0.001 nA | 0.54 nA | met |
 | detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.801 V, stop at most 6 mV | second trip 0.868 V | second trip 0.720 V | met |
 
+![Start-up at tt](doc/startup_tt.png)
+
+The start-up at tt and 100 mV from C_CP and the pump preloaded at 0.55 V:
+V_CP rises to the trip, the strobe holds the converter switch on for 17 us,
+and the drain kicks to 4.0 V as the strobe falls (schematic, startup bench).
+The plot is generated: `make startup` draws it with `tools/plot_startup.py`
+into `build/`, from where it was copied.
+
 ## Status
 
 The figures that are not met, and the parts of the specification that are
