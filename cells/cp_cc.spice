@@ -16,7 +16,7 @@ xs6 p5 p6 plate1 plate2 cp_cc_stage
 .subckt cp_cc_stage in out platex platey
 
 * input switches in an isolated p-well on the stage input
-* 0.1 V of gate drive: wide enough to pass the loaded step in a half period near 700 Hz,
+* 0.1 V of gate drive: wide enough to pass the loaded step in a half period of the ring,
 * l=0.5 for a better on/off ratio than the minimum length
 xnx x y in in sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 xny y x in in sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
@@ -48,7 +48,7 @@ xn4 a4 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xp4 a4 a3 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=64
 xn5 a5 a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=256
 xp5 a5 a4 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=256
-* last stage: 6 stages of plates, about 30 pF, slew in about 40 us at tt
+* last stage: 6 stages of plates, about 30 pF
 xn6 out a5 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=512
 xp6 out a5 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=512
 .ends

@@ -19,14 +19,14 @@ xs17 p16 p17 plate1 plate2 cp_lin_stage
 xs18 p17 p18 plate1 plate2 cp_lin_stage
 
 * output diode in its own p-well on vcp, inside a deep n-well on vcp
-* wide and lvt: about 0.2 V at a few nA
+* wide and lvt: about 40 mV at 0.14 nA at tt
 xdiode p18 p18 vcp vcp sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 .ends
 
 .subckt cp_lin_stage in out platex platey
 
 * input switches in an isolated p-well on the stage input
-* 0.1 V of gate drive: wide enough to pass the loaded step in a half period near 700 Hz,
+* 0.1 V of gate drive: wide enough to pass the loaded step in a half period of the ring,
 * l=0.5 for a better on/off ratio than the minimum length
 xnx x y in in sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 xny y x in in sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
@@ -58,7 +58,7 @@ xn4 a4 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xp4 a4 a3 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=64
 xn5 a5 a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=256
 xp5 a5 a4 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=256
-* last stage: 12 stages of plates, about 60 pF, slew in about 40 us at tt
+* last stage: 12 stages of plates, about 60 pF
 xn6 out a5 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1024
 xp6 out a5 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=1024
 .ends

@@ -49,8 +49,9 @@ Wide stage 17 lost swing at slow
    high to only 16 % of vin. Stage 17 is built of parallel unit devices.
 
 Oscillator frequency far below plan
-   The plan assumed 280 kHz at tt and 10 kHz at slow. The ring runs at
-   22.6 Hz at tt and 0.29 Hz at slow (osc bench, schematic). Even an lvt
+   The plan assumed 280 kHz at tt and 10 kHz at slow. The first ring, which
+   held its swing at every corner, ran at 22.6 Hz at tt and 0.29 Hz at slow
+   (osc bench, schematic). Even an lvt
    inverter loaded only by its own gate cannot pass about 11 kHz at tt, and
    the 20 um pfets needed for swing at every corner cost another factor of
    100 to 500. The spread F = f_tt / f_slow is 79, above the plan's limit
@@ -109,9 +110,12 @@ Latch stages lost half their step at 22 Hz
    With single 200/0.15 nfet and 10/0.35 pfet switches, a stage gave about
    0.05 V at 22 Hz against 0.093 V at 500 Hz: the switches' off current over
    a 22 ms half period was a large share of the 0.5 pC that a stage moves.
-   The switches are now stacked pairs of 8/1 nfet and 0.42/2 pfet, sized for
-   the ring's frequency, which gave 0.093 V a stage at 22 Hz in a four-stage
-   run with ideal clocks and an open-circuit V_CP near 1.58 V for all 18.
+   Stacked pairs of 8/1 nfet and 0.42/2 pfet gave 0.093 V a stage at 22 Hz
+   in a four-stage run with ideal clocks. Once the ring was made faster
+   (below), single 100/0.5 nfet and 8/1 pfet switches were sized for about
+   700 Hz instead: 111 pA into 0.7 V and an open-circuit level near 1.5 V
+   for all 18 stages with ideal clocks. They also halve the device count,
+   which sets the simulation time.
 
 Complementary gate boost, second attempt
    Shared level ladders of seven inverters, inverter m running between
