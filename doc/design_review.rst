@@ -174,3 +174,99 @@ Findings
      - detector_modes, startup vcp_max
      - partly: both ramps met; vcp_max has no figure and the clamp leaks
        0.2 nA at 1.1 V at tt (pending)
+
+Second round
+------------
+
+The plan was revised after the first whole macro ran on transistors, and
+the revision was reviewed again. Its findings and their state in the
+macro as it stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 14 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result so far
+   * - R10
+     - The complementary gate boost is missing; latch-stage switches see
+       only the branch swing of about 0.1 V.
+     - blocking
+     - Boosted sections with a latch-stage seed. A third attempt (see the
+       design failures) delivered 0.64 to 0.90 nA into 0.6 V against
+       0.20 nA for the latch pump, but the boost never took over from 0 V,
+       and the start-up and pump benches did not finish within 30 minutes,
+       so the latch pump stays.
+     - pump gate spans at 0.6 V, rise from 0 V at every corner
+     - open (pending)
+   * - R11
+     - Every clock and driver gate swings only to vin, so the pump starves.
+     - blocking
+     - The clock rail vclk. Not built.
+     - pump vclk and ring frequency, p_out at every corner
+     - open: ring 1.41 kHz and p_out 0.08 nW at tt (pending)
+   * - R12
+     - The cold ring has a narrow corner window, and coarse steps hide a
+       fast ring.
+     - major
+     - Short-nfet ring sized at every corner. The benches already take
+       their step from the period they measure (period.inc).
+     - osc at every corner
+     - open: swing met at tt only (pending)
+   * - R13
+     - A fire latch powers up set in one mismatch sample.
+     - major
+     - A power-up that does not rest on a capacitor ratio. Not built.
+     - detector, 30 samples at each corner
+     - open: sample 25 at fast gives no strobe (pending)
+   * - R14
+     - The shunt clamp draws as much as the pump delivers near 1.1 V.
+     - major
+     - No clamp draw below 1.2 V. Not built.
+     - pump current at 1.1 V, startup vcp_max
+     - open: 0.2 nA at 1.1 V at tt (pending)
+   * - R15
+     - The 200 mV full start cannot finish within the bench's limits.
+     - major
+     - A faster clock, and a point limit set from the cycle count to the
+       trip. Waits for R11.
+     - startup at 200 mV at every corner
+     - open: no strobe within 1500 points (pending)
+   * - R16
+     - vclk cannot be lifted or held from a 5 pF tap.
+     - blocking
+     - Tap at stage 4 or 5 with 12 to 15 pF per branch below it. Not
+       built.
+     - pump vclk at 0.6 V at every corner
+     - open, waits for R11
+   * - R17
+     - The slow boot had no mechanism behind its budget.
+     - major
+     - vclk fed first from stage 1, then from the higher tap. Not built.
+     - rise boot in ms and cold half-cycles, model boot
+     - open, waits for R11
+   * - R18
+     - The slow budgets left out the output diode and the detector's draw.
+     - major
+     - A diode of 1000 um or more, R_out at most 120 MOhm at slow. The
+       macro's diode is still 100/0.5 um.
+     - pump diode_mv and p_out at slow, model t_cold
+     - open: 41 mV at 0.14 nA at tt, nothing runs at slow (pending)
+   * - R19
+     - The cold domain fails at fast with 100 mV.
+     - major
+     - Ring centred as in R12, drivers with W_n/W_p of 30 or a stacked pfet.
+       Not built.
+     - osc at fast, rise at fast from 0 V
+     - open: no clock phases at fast and 100 mV (pending)
+   * - R20
+     - The trip depends on V_CP's history.
+     - major
+     - A trip set within the start time. Not built.
+     - startup vcp_fire_v beside detector trip_v, within 30 mV
+     - open: 0.700 V in the start-up bench against 0.756 to 0.767 V on the
+       detector bench at tt

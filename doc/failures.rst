@@ -134,6 +134,63 @@ Boost timed through the slow plate drivers ran backwards
    clock, the drivers' delay was 0.84 of a period, so the plates moved
    against the gates and all p nodes settled near 0.19 V.
 
+Complementary gate boost, third attempt (open)
+   Both sections were rebuilt with boosted gates and run with the ring and
+   clock generator at tt. Every stage kept its DC output and got a 1 pF
+   reservoir, which the shifters need, because the boosted switches leave
+   the outputs floating in the clock gaps. The six positive stages had 1/1
+   pfet switches and the six negative stages 1/0.5 nfet switches, positive
+   stage k and negative stage 7-k sharing gate signals that swing between
+   p_k and n_(7-k). The plates were complementary, and a switch window
+   opened once its plate was high and closed on the plate driver's fifth
+   stage, two stage delays before the plate fell. The window came from
+   ladders of inverters whose rails widen one stage at a time from p1..n1
+   to p6..n6, with the two windows holding each other shut. Each linear
+   stage had four shifter inverters between its output and the input of
+   stage n-6, timed from the stage below. A latch-stage seed of 1 pF per
+   branch sat beside every stage.
+
+   With V_CP held at 0.6 V through 1 MOhm and the stages preloaded, the
+   pump delivered 0.64 nA in a 12 ms run, about three times the latch
+   pump's 0.20 nA in the same fixture (20 ms run). It failed in three ways:
+
+   - From 0 V it did not start. After 30 ms into 10 pF the stages sat at
+     0.07 to 0.11 V and V_CP near 40 mV, because at cold the shifters run
+     as 0.1 V logic, the windows open late and in the wrong place, and the
+     mistimed boosted switches undo what the seed pumps. An enable that
+     holds every boosted switch off until the negative rails are apart is
+     needed.
+   - The first ladder step, from 0..vin onto p1..n1, switches only while
+     p1 and n1 sit about equally beyond vin and vss. Of twelve sizings of
+     that step and of the driver tap, five settled with the boost dead
+     (0.10 to 0.20 nA), because the step needs n1 about as far below vss
+     as p1 is above vin. With bench clocks of 20 us edges the cells of this
+     attempt held their rails, while with the ring's 100 to 170 us edges
+     the windows closed late. Clock and shifter levels on the clock rail vclk, as the
+     revised plan has them, remove this step.
+   - At tt the whole macro's start-up bench and the pump bench did not
+     finish within the sign-off command's 30-minute time-out. The boosted
+     pump cost 10 s of CPU per simulated ms with 2 us steps, against
+     0.3 s/ms for the latch pump, because every shifter edge forces small
+     steps. A 5 us maximum step already cost more than a 2 us one through
+     rejected steps, and the benches take about 23 us from the period.
+
+   Latch stages of full size (5 pF, 100/0.5 nfets, 16/0.5 pfets) beside
+   all eighteen stages, with the boosted gates held off until n6 is about
+   0.2 V below vss, brought the cold start back (0.46 V into 10 pF after
+   140 ms, against 0.42 V for the latch pump) and raised the held point to
+   0.90 nA. From 0 V the boost never took over, though: p1 to p6 stayed
+   below vin, so at cold the pump was the latch pump with an idle boost.
+
+   The latch pump stays in the macro. Runs made for this attempt also
+   showed that the Gear method with 5 to 10 us steps reports about three
+   times the true pump current here (the trapezoidal method agreed at 1 and
+   10 us), that KLU halves the run time but gave the preloaded start-up
+   bench an operating point with stop high, so the ring never ran (the
+   detector's latch state in a preloaded operating point is not set by the
+   circuit), and that the clock generator can lock with phi1 held low when
+   the ring starts from alternating node levels.
+
 Detector
 --------
 

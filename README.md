@@ -54,8 +54,10 @@ In this first cut every pump stage is a cross-coupled latch stage (two NMOS
 input switches in an isolated p-well on the stage input, two PMOS output
 switches, each gated by the opposite branch, 5 pF per branch). The
 complementary section's gate boost between a positive and a negative pump is
-not in the circuit yet; two attempts and their failures are recorded in
-`doc/failures.rst`.
+not in the circuit yet. Three attempts and their failures are recorded in
+`doc/failures.rst`; the third delivered three to four times the current
+into 0.6 V but did not take over from a cold start, and its benches ran
+past the sign-off time-out.
 
 ## Results
 
