@@ -40,6 +40,7 @@ vhold hold 0 {vhold}
 + v(xdut.xcore.xlin.p18)={vdd + 18*(vhold + 0.2 - vdd)/18}
 
 .save v(vcp) v(xdut.xcore.clk) i(vhold) i(vgen) v(xdut.xcore.xcc.p1) v(xdut.xcore.xcc.p2) v(xdut.xcore.xcc.p3) v(xdut.xcore.xcc.p4) v(xdut.xcore.xcc.p5) v(xdut.xcore.p6) v(xdut.xcore.xlin.p7) v(xdut.xcore.xlin.p8) v(xdut.xcore.xlin.p9) v(xdut.xcore.xlin.p10) v(xdut.xcore.xlin.p11) v(xdut.xcore.xlin.p12) v(xdut.xcore.xlin.p13) v(xdut.xcore.xlin.p14) v(xdut.xcore.xlin.p15) v(xdut.xcore.xlin.p16) v(xdut.xcore.xlin.p17) v(xdut.xcore.xlin.p18)
+.save v(xdut.xcore.xcc.xs1.x) v(xdut.xcore.xcc.xs1.y) v(xdut.xcore.xcc.xs2.x) v(xdut.xcore.xcc.xs2.y) v(xdut.xcore.xcc.xs3.x) v(xdut.xcore.xcc.xs3.y) v(xdut.xcore.xcc.xs4.x) v(xdut.xcore.xcc.xs4.y) v(xdut.xcore.xcc.xs5.x) v(xdut.xcore.xcc.xs5.y) v(xdut.xcore.xcc.xs6.x) v(xdut.xcore.xcc.xs6.y) v(xdut.xcore.xlin.xs7.x) v(xdut.xcore.xlin.xs7.y) v(xdut.xcore.xlin.xs8.x) v(xdut.xcore.xlin.xs8.y) v(xdut.xcore.xlin.xs9.x) v(xdut.xcore.xlin.xs9.y) v(xdut.xcore.xlin.xs10.x) v(xdut.xcore.xlin.xs10.y) v(xdut.xcore.xlin.xs11.x) v(xdut.xcore.xlin.xs11.y) v(xdut.xcore.xlin.xs12.x) v(xdut.xcore.xlin.xs12.y) v(xdut.xcore.xlin.xs13.x) v(xdut.xcore.xlin.xs13.y) v(xdut.xcore.xlin.xs14.x) v(xdut.xcore.xlin.xs14.y) v(xdut.xcore.xlin.xs15.x) v(xdut.xcore.xlin.xs15.y) v(xdut.xcore.xlin.xs16.x) v(xdut.xcore.xlin.xs16.y) v(xdut.xcore.xlin.xs17.x) v(xdut.xcore.xlin.xs17.y) v(xdut.xcore.xlin.xs18.x) v(xdut.xcore.xlin.xs18.y)
 
 .control
 set heldpoint = 0
@@ -86,6 +87,35 @@ foreach point lo hi
     echo "diode_mv = $&diode_mv"
     let i_in_ua = -igen * 1e6
     echo "i_in_ua = $&i_in_ua"
+
+    * weakest on-state gate drive: a latch stage's switches see the branch difference
+    set stages = ( xdut.xcore.xcc.xs1 xdut.xcore.xcc.xs2 xdut.xcore.xcc.xs3 xdut.xcore.xcc.xs4 xdut.xcore.xcc.xs5 xdut.xcore.xcc.xs6 xdut.xcore.xlin.xs7 xdut.xcore.xlin.xs8 xdut.xcore.xlin.xs9 xdut.xcore.xlin.xs10 xdut.xcore.xlin.xs11 xdut.xcore.xlin.xs12 xdut.xcore.xlin.xs13 xdut.xcore.xlin.xs14 xdut.xcore.xlin.xs15 xdut.xcore.xlin.xs16 xdut.xcore.xlin.xs17 xdut.xcore.xlin.xs18 )
+    * a failed measure keeps its old value, so each starts from an impossible 1 kV
+    let weakest = 10
+    let missed = 0
+    foreach stage $stages
+      let branches = v({$stage}.x) - v({$stage}.y)
+      let up = 1000
+      let down = -1000
+      meas tran up max branches from=$&t0 to=$&t3
+      meas tran down min branches from=$&t0 to=$&t3
+      if up > 999 or down < -999
+        let missed = 1
+      end
+      if up < weakest
+        let weakest = up
+      end
+      if -down < weakest
+        let weakest = -down
+      end
+    end
+    if missed = 1
+      echo "pump: a stage's branch swing was not found at the $point point"
+    else
+      let gate_drive_mv = weakest * 1000
+      echo "gate_drive_mv = $&gate_drive_mv"
+    end
+
   else
     let i_11_na = iout * 1e9
     echo "i_11_na = $&i_11_na"

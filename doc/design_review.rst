@@ -78,7 +78,8 @@ Findings
      - blocking
      - The first cut uses cross-coupled latch stages, whose switches are
        gated by the opposite branch and turn off at zero gate drive. The
-       plan's dynamic level shifters are not built.
+       plan's dynamic level shifters are not built, and the pump bench
+       prints no reverse charge share yet.
      - pump vcp_open
      - open (pending)
    * - R3
@@ -93,8 +94,9 @@ Findings
      - major
      - Latch stages give every switch the branch swing, about 0.1 V, loaded
        or not. Sizes were set for a half period at the loaded point.
-     - pump at 0.6 V
-     - open: p_out missed
+     - pump gate_drive_mv at 0.6 V
+     - open: the weakest switch sees 85 mV when on (tt, pump bench); p_out
+       missed
    * - R5
      - A 200 mV start from 0 V outruns the detector.
      - major
