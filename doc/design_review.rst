@@ -78,8 +78,9 @@ Findings
      - blocking
      - The first cut uses cross-coupled latch stages, whose switches are
        gated by the opposite branch and turn off at zero gate drive. The
-       plan's dynamic level shifters are not built, and the pump bench
-       prints no reverse charge share yet.
+       plan's dynamic level shifters are not built. The pump bench prints
+       no reverse charge share yet, because ngspice reports the kit's
+       device current [id] as a magnitude in either direction.
      - pump vcp_open
      - open (pending)
    * - R3
