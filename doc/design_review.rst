@@ -201,7 +201,7 @@ macro as it stands:
      - blocking
      - Boosted sections with a latch-stage seed. A third attempt (see the
        design failures) delivered 0.64 to 0.90 nA into 0.6 V against
-       0.20 nA for the latch pump, but the boost never took over from 0 V,
+       0.20 nA for the latch pump in the same scratch fixture, but the boost never took over from 0 V,
        and the start-up and pump benches did not finish within 30 minutes,
        so the latch pump stays.
      - pump gate spans at 0.6 V, rise from 0 V at every corner

@@ -150,8 +150,10 @@ Complementary gate boost, third attempt (open)
    stage n-6, timed from the stage below. A latch-stage seed of 1 pF per
    branch sat beside every stage.
 
-   With V_CP held at 0.6 V through 1 MOhm and the stages preloaded, the
-   pump delivered 0.64 nA in a 12 ms run, about three times the latch
+   These runs used decks of the pump blocks with the ring and clock
+   generator that are not kept in the project. With V_CP held at 0.6 V
+   through 1 MOhm and the stages preloaded, the pump delivered 0.64 nA in
+   a 12 ms run, about three times the latch
    pump's 0.20 nA in the same fixture (20 ms run). It failed in three ways:
 
    - From 0 V it did not start. After 30 ms into 10 pF the stages sat at

@@ -55,9 +55,9 @@ input switches in an isolated p-well on the stage input, two PMOS output
 switches, each gated by the opposite branch, 5 pF per branch). The
 complementary section's gate boost between a positive and a negative pump is
 not in the circuit yet. Three attempts and their failures are recorded in
-`doc/failures.rst`; the third delivered three to four times the current
-into 0.6 V but did not take over from a cold start, and its benches ran
-past the sign-off time-out.
+`doc/failures.rst`. The third delivered 0.64 nA into 0.6 V against 0.20 nA
+for the latch pump (schematic, tt, scratch decks), but did not take over
+from a cold start, and its benches ran past the sign-off time-out.
 
 ## Results
 
