@@ -201,10 +201,11 @@ macro as it stands:
      - blocking
      - Boosted sections with a latch-stage seed. A third attempt (see the
        design failures) delivered 0.64 to 0.90 nA into 0.6 V against
-       0.20 nA for the latch pump in the same scratch fixture, but the boost never took over from 0 V,
-       and the start-up and pump benches did not finish within 30 minutes,
-       so the latch pump stays.
-     - pump gate spans at 0.6 V, rise from 0 V at every corner
+       0.20 nA for the latch pump in the same scratch fixture, and with
+       full latch stages beside it fired the macro's strobe at 33 ms
+       instead of 195 ms at tt. Its boost never took over from 0 V, and its
+       start-up run took 27 minutes, so the latch pump stays.
+     - pump gate_drive_mv at 0.6 V, rise from 0 V at every corner
      - open (pending)
    * - R11
      - Every clock and driver gate swings only to vin, so the pump starves.

@@ -183,6 +183,12 @@ Complementary gate boost, third attempt (open)
    140 ms, against 0.42 V for the latch pump) and raised the held point to
    0.90 nA. From 0 V the boost never took over, though: p1 to p6 stayed
    below vin, so at cold the pump was the latch pump with an idle boost.
+   In a copy of the project with these cells, the rise bench at tt gave
+   465 mV in 4 minutes, and the start-up bench at tt, with its step held
+   at 2 us, fired the strobe at 33 ms (V_CP 0.716 V) and kicked the drain
+   to 5.0 V, against 195 ms for the latch pump. That start-up run took
+   27 minutes of CPU and the pump bench 24 minutes, over the 10-minute
+   limit for a run, so this variant is not in the macro either.
 
    The latch pump stays in the macro. Runs made for this attempt also
    showed that the Gear method with 5 to 10 us steps reports about three

@@ -56,8 +56,10 @@ switches, each gated by the opposite branch, 5 pF per branch). The
 complementary section's gate boost between a positive and a negative pump is
 not in the circuit yet. Three attempts and their failures are recorded in
 `doc/failures.rst`. The third delivered 0.64 nA into 0.6 V against 0.20 nA
-for the latch pump (schematic, tt, scratch decks), but did not take over
-from a cold start, and its benches ran past the sign-off time-out.
+for the latch pump (schematic, tt, scratch decks). With full latch stages
+beside it, it fired the macro's strobe at 33 ms instead of 195 ms at tt,
+but its boost never took over from a cold start, and its start-up run took
+27 minutes, over the 10-minute limit for a run.
 
 ## Results
 
