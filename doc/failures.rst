@@ -153,8 +153,8 @@ Complementary gate boost, third attempt (open)
    These runs used decks of the pump blocks with the ring and clock
    generator that are not kept in the project. With V_CP held at 0.6 V
    through 1 MOhm and the stages preloaded, the pump delivered 0.64 nA in
-   a 12 ms run, about three times the latch
-   pump's 0.20 nA in the same fixture (20 ms run). It failed in three ways:
+   a 12 ms run, about three times the latch pump's 0.20 nA in the same
+   fixture (20 ms run). It failed in three ways:
 
    - From 0 V it did not start. After 30 ms into 10 pF the stages sat at
      0.07 to 0.11 V and V_CP near 40 mV, because at cold the shifters run
@@ -168,8 +168,8 @@ Complementary gate boost, third attempt (open)
      (0.10 to 0.20 nA), because the step needs n1 about as far below vss
      as p1 is above vin. With bench clocks of 20 us edges the cells of this
      attempt held their rails, while with the ring's 100 to 170 us edges
-     the windows closed late. Clock and shifter levels on the clock rail vclk, as the
-     revised plan has them, remove this step.
+     the windows closed late. Clock and shifter levels on the clock rail
+     vclk, as the revised plan has them, remove this step.
    - At tt the whole macro's start-up bench and the pump bench did not
      finish within the sign-off command's 30-minute time-out. The boosted
      pump cost 10 s of CPU per simulated ms with 2 us steps, against
@@ -187,8 +187,9 @@ Complementary gate boost, third attempt (open)
    465 mV in 4 minutes, and the start-up bench at tt, with its step held
    at 2 us, fired the strobe at 33 ms (V_CP 0.716 V) and kicked the drain
    to 5.0 V, against 195 ms for the latch pump. That start-up run took
-   27 minutes of CPU and the pump bench 24 minutes, over the 10-minute
-   limit for a run, so this variant is not in the macro either.
+   27 minutes of CPU, and the pump bench ran 24 minutes before it stopped
+   on an error in its rewritten deck. Both are over the 10-minute limit
+   for a run, so this variant is not in the macro either.
 
    The latch pump stays in the macro. Runs made for this attempt also
    showed that the Gear method with 5 to 10 us steps reports about three
