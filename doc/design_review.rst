@@ -204,7 +204,10 @@ macro as it stands:
        0.20 nA for the latch pump in the same scratch fixture, and with
        full latch stages beside it fired the macro's strobe at 33 ms
        instead of 195 ms at tt. Its boost never took over from 0 V, and its
-       start-up run took 27 minutes, so the latch pump stays.
+       start-up run took 27 minutes. A fourth, on a clock rail from stage 4,
+       delivered 15.6 nA into 0.6 V from a preload but ran its rail down
+       from 0.35 V to 0.24 V within 3 ms, and from 0 V reached 0.176 V in
+       150 ms against 0.42 V. The latch pump stays.
      - pump gate_drive_mv at 0.6 V, rise from 0 V at every corner
      - open (pending)
    * - R11
@@ -243,8 +246,11 @@ macro as it stands:
    * - R16
      - vclk cannot be lifted or held from a 5 pF tap.
      - blocking
-     - Tap at stage 4 or 5 with 12 to 15 pF per branch below it. Not
-       built.
+     - Tap at stage 4 or 5 with 12 to 15 pF per branch below it. Tried
+       in the fourth boost attempt with 15 pF in stages 1 to 4 and a
+       61-stage ring. The rail fell from 0.35 V to 0.24 V in 3 ms at
+       V_CP = 0.6 V (scratch deck, tt), because an estimated 2.5 pF of
+       shifters, clock generator and ring switch on it.
      - pump vclk at 0.6 V at every corner
      - open, waits for R11
    * - R17

@@ -200,6 +200,73 @@ Complementary gate boost, third attempt (open)
    circuit), and that the clock generator can lock with phi1 held low when
    the ring starts from alternating node levels.
 
+Complementary gate boost on a clock rail, fourth attempt (open)
+   This attempt added the clock rail. A main ring, the clock generator,
+   the level shifters and the plate drivers of the boosted stages ran from
+   vclk, which was the output of positive stage 4. A seed ring from vin
+   clocked latch stages of 5 pF beside all eighteen positive and all six
+   negative stages on plates of their own, so the macro had a cold pump
+   and a boosted pump on the same stage outputs. Positive stages 1 to 4
+   had 15 pF branches. Every positive switch was a 2/1 pfet_01v8_lvt,
+   every negative switch a 2/0.5 nfet_01v8_lvt. The runs used scratch decks
+   of the whole macro at tt, 27 C and 100 mV, on the schematic.
+
+   Device runs made for it, per um at 0.05 V across the device, show why
+   every gate needs more than 0.3 V. The 0.15 um lvt nfet carries 0.46 nA
+   at 0.3 V and 5.5 nA at 0.4 V of gate, the 0.5 um one 1.7 nA and 23 nA.
+   The 0.35 um lvt pfet carries 130 nA at 0.3 V but leaks 0.33 nA at
+   Vgs = 0, and the 1 um one leaks 8 pA. A 21-stage ring of 6/0.15 nfet
+   against 0.42/1 pfet ran at 3.9, 28, 71 and 166 kHz from 0.2, 0.3, 0.35
+   and 0.4 V.
+
+   Four circuit findings came out of it:
+
+   - A level shifter that couples the clock onto two nodes and clamps them
+     with a cross-coupled pair needs its two clock inputs to switch
+     together. The clock generator's phi2b led phi2 by about 10 us at
+     0.3 V, the clamp held the node through the edge, and the NMOS switch
+     gates never rose. Clamps gated by the shifter's own output latched
+     and never switched. Clamps with their gate on the rail they hold
+     worked from one clock input with 5 us edges: the output swung from
+     0.18 V to -0.40 V on a 0.3 V clock.
+   - A shifter at rest must leave every switch off. The first version
+     rested with the NMOS gates high through pfet leakage and shorted the
+     negative pump from the operating point. Two full-swing inverters after
+     the dynamic inverter give rest levels of g high and t low.
+   - At 0.27 V the clock generator's phase outputs, loaded with about
+     1 pF, took 5 to 10 us an edge. With a 21-stage ring its delay was a
+     quarter of a period, phi2 followed clk instead of its complement and
+     phi1 stayed low. A 61-stage ring at about 8 kHz removed this.
+   - With V_CP held at 0.6 V the stage outputs rise only about 0.04 V a
+     stage, so the output of stage n-6 leaves a linear stage 0.2 V of gate
+     drive. Stages 13 to 18 stopped and p12 rose above p18 (0.73 V against
+     0.64 V). Gates swinging to vss instead of p(n-6) moved the charge
+     again.
+
+   It failed in three ways:
+
+   - The boosted pump did not hold its clock rail. From outputs preloaded
+     on the boosted line, with V_CP held at 0.6 V through 1 MOhm, it
+     delivered 15.6 nA in the first 0.5 ms, but vclk fell from 0.35 V to
+     0.24 V within 3 ms, the main ring slowed from 18 kHz to 2 kHz and the
+     current fell to 0.53 nA. A 31-stage ring gave the same trend (0.54 nA
+     and vclk 0.25 V at 2 ms). The switched load of the main ring, the
+     clock generator and 40 shifters, estimated at 2.5 pF, is more than
+     stage 4 supplies at this rate.
+   - From 0 V into 10 pF it reached only 0.176 V in 150 ms, against
+     0.42 V for the latch pump, and vclk stayed below 0.02 V. The idle
+     boosted sections, shifters between every rail pair and the boosted
+     switches' leakage, drew more than the 5 pF seeds deliver.
+   - It cost about 4 minutes of CPU a simulated millisecond while the
+     boost was switching (236 s for 1 ms, 311 s for 3 ms as the ring
+     slowed). A preloaded start-up at that rate would take well over the
+     10-minute limit for a run.
+
+   The latch pump stays in the macro. A boosted section that holds its
+   own clock rail needs a switched load on vclk well under 1 pF, or a tap
+   with much larger stages, and an idle state that draws picoamperes, so
+   that the seed can still build the stage outputs from 0 V.
+
 Detector
 --------
 

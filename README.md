@@ -54,12 +54,15 @@ In this first cut every pump stage is a cross-coupled latch stage (two NMOS
 input switches in an isolated p-well on the stage input, two PMOS output
 switches, each gated by the opposite branch, 5 pF per branch). The
 complementary section's gate boost between a positive and a negative pump is
-not in the circuit yet. Three attempts and their failures are recorded in
+not in the circuit yet. Four attempts and their failures are recorded in
 `doc/failures.rst`. The third delivered 0.64 nA into 0.6 V against 0.20 nA
 for the latch pump (schematic, tt, scratch decks). With full latch stages
 beside it, it fired the macro's strobe at 33 ms instead of 195 ms at tt,
 but its boost never took over from a cold start, and its start-up run took
-27 minutes, over the 10-minute limit for a run.
+27 minutes, over the 10-minute limit for a run. The fourth ran the boosted
+section from a clock rail on stage 4. It delivered 15.6 nA into 0.6 V from
+a preload, but its clock rail ran down within 3 ms, and from 0 V its idle
+boosted sections held the stage outputs down.
 
 ## Results
 
