@@ -1,6 +1,9 @@
 * oscillator period from a first, coarse run, so that the measured run can use
 * a step of a thirtieth of a cycle at any corner
+* delete all also drops the save list, and a new run without one saves every
+* node, so the deck's list in savelist is given again before each run
 setplot const
+save $savelist
 let firstpoints = 20000
 if maxpoints < firstpoints
   let firstpoints = maxpoints
@@ -24,6 +27,7 @@ while rises < 4
   let rises = rises + 1
 end
 delete all
+save $savelist
 let pa = -1
 let pb = -1
 meas tran pa when v(xdut.xcore.clk)=$&vhalf rise=3

@@ -39,10 +39,17 @@ vhold hold 0 {vhold}
 + v(xdut.xcore.xlin.p17)={vdd + 17*(vhold + 0.2 - vdd)/18}
 + v(xdut.xcore.xlin.p18)={vdd + 18*(vhold + 0.2 - vdd)/18}
 
-.save v(vcp) v(xdut.xcore.clk) i(vhold) i(vgen) v(xdut.xcore.xcc.p1) v(xdut.xcore.xcc.p2) v(xdut.xcore.xcc.p3) v(xdut.xcore.xcc.p4) v(xdut.xcore.xcc.p5) v(xdut.xcore.p6) v(xdut.xcore.xlin.p7) v(xdut.xcore.xlin.p8) v(xdut.xcore.xlin.p9) v(xdut.xcore.xlin.p10) v(xdut.xcore.xlin.p11) v(xdut.xcore.xlin.p12) v(xdut.xcore.xlin.p13) v(xdut.xcore.xlin.p14) v(xdut.xcore.xlin.p15) v(xdut.xcore.xlin.p16) v(xdut.xcore.xlin.p17) v(xdut.xcore.xlin.p18)
-.save v(xdut.xcore.xcc.xs1.x) v(xdut.xcore.xcc.xs1.y) v(xdut.xcore.xcc.xs2.x) v(xdut.xcore.xcc.xs2.y) v(xdut.xcore.xcc.xs3.x) v(xdut.xcore.xcc.xs3.y) v(xdut.xcore.xcc.xs4.x) v(xdut.xcore.xcc.xs4.y) v(xdut.xcore.xcc.xs5.x) v(xdut.xcore.xcc.xs5.y) v(xdut.xcore.xcc.xs6.x) v(xdut.xcore.xcc.xs6.y) v(xdut.xcore.xlin.xs7.x) v(xdut.xcore.xlin.xs7.y) v(xdut.xcore.xlin.xs8.x) v(xdut.xcore.xlin.xs8.y) v(xdut.xcore.xlin.xs9.x) v(xdut.xcore.xlin.xs9.y) v(xdut.xcore.xlin.xs10.x) v(xdut.xcore.xlin.xs10.y) v(xdut.xcore.xlin.xs11.x) v(xdut.xcore.xlin.xs11.y) v(xdut.xcore.xlin.xs12.x) v(xdut.xcore.xlin.xs12.y) v(xdut.xcore.xlin.xs13.x) v(xdut.xcore.xlin.xs13.y) v(xdut.xcore.xlin.xs14.x) v(xdut.xcore.xlin.xs14.y) v(xdut.xcore.xlin.xs15.x) v(xdut.xcore.xlin.xs15.y) v(xdut.xcore.xlin.xs16.x) v(xdut.xcore.xlin.xs16.y) v(xdut.xcore.xlin.xs17.x) v(xdut.xcore.xlin.xs17.y) v(xdut.xcore.xlin.xs18.x) v(xdut.xcore.xlin.xs18.y)
-
 .control
+set savelist = ( v(vcp) v(xdut.xcore.clk) i(vhold) i(vgen) v(xdut.xcore.xcc.p1) v(xdut.xcore.xcc.p2) )
+set savelist = ( $savelist v(xdut.xcore.xcc.p3) v(xdut.xcore.xcc.p4) v(xdut.xcore.xcc.p5) v(xdut.xcore.p6) v(xdut.xcore.xlin.p7) v(xdut.xcore.xlin.p8) )
+set savelist = ( $savelist v(xdut.xcore.xlin.p9) v(xdut.xcore.xlin.p10) v(xdut.xcore.xlin.p11) v(xdut.xcore.xlin.p12) v(xdut.xcore.xlin.p13) v(xdut.xcore.xlin.p14) )
+set savelist = ( $savelist v(xdut.xcore.xlin.p15) v(xdut.xcore.xlin.p16) v(xdut.xcore.xlin.p17) v(xdut.xcore.xlin.p18) v(xdut.xcore.xcc.xs1.x) v(xdut.xcore.xcc.xs1.y) )
+set savelist = ( $savelist v(xdut.xcore.xcc.xs2.x) v(xdut.xcore.xcc.xs2.y) v(xdut.xcore.xcc.xs3.x) v(xdut.xcore.xcc.xs3.y) v(xdut.xcore.xcc.xs4.x) v(xdut.xcore.xcc.xs4.y) )
+set savelist = ( $savelist v(xdut.xcore.xcc.xs5.x) v(xdut.xcore.xcc.xs5.y) v(xdut.xcore.xcc.xs6.x) v(xdut.xcore.xcc.xs6.y) v(xdut.xcore.xlin.xs7.x) v(xdut.xcore.xlin.xs7.y) )
+set savelist = ( $savelist v(xdut.xcore.xlin.xs8.x) v(xdut.xcore.xlin.xs8.y) v(xdut.xcore.xlin.xs9.x) v(xdut.xcore.xlin.xs9.y) v(xdut.xcore.xlin.xs10.x) v(xdut.xcore.xlin.xs10.y) )
+set savelist = ( $savelist v(xdut.xcore.xlin.xs11.x) v(xdut.xcore.xlin.xs11.y) v(xdut.xcore.xlin.xs12.x) v(xdut.xcore.xlin.xs12.y) v(xdut.xcore.xlin.xs13.x) v(xdut.xcore.xlin.xs13.y) )
+set savelist = ( $savelist v(xdut.xcore.xlin.xs14.x) v(xdut.xcore.xlin.xs14.y) v(xdut.xcore.xlin.xs15.x) v(xdut.xcore.xlin.xs15.y) v(xdut.xcore.xlin.xs16.x) v(xdut.xcore.xlin.xs16.y) )
+set savelist = ( $savelist v(xdut.xcore.xlin.xs17.x) v(xdut.xcore.xlin.xs17.y) v(xdut.xcore.xlin.xs18.x) v(xdut.xcore.xlin.xs18.y) )
 set heldpoint = 0
 foreach point lo hi
   if $heldpoint = 1

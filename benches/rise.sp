@@ -17,9 +17,8 @@ cin vin 0 1u
 
 xdut vin 0 vcp rise_fixture
 
-.save v(vcp) v(xdut.xcore.clk)
-
 .control
+set savelist = ( v(vcp) v(xdut.xcore.clk) )
 .include period.inc
 .include cycles.inc
 if capped = 0

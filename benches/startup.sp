@@ -53,9 +53,8 @@ apace pace_in pace_out pacer
 .model pacer square(cntl_array=[0 0.2 0.3 2] freq_array=[1 1 50meg 50meg] out_low=0 out_high=1 rise_time=1n fall_time=1n)
 rpace pace_out 0 1k
 
-.save v(vcp) v(strobe) v(drain) v(xdut.xcore.xlin.p18) v(xdut.xcore.clk)
-
 .control
+set savelist = ( v(vcp) v(strobe) v(drain) v(xdut.xcore.xlin.p18) v(xdut.xcore.clk) )
 .include period.inc
 setplot const
 stop after $&maxpoints

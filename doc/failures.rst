@@ -356,12 +356,21 @@ Clamp leakage (open)
    fast and 0.63 nA near 1.2 V at tt with dis high. A clamp with a gain
    stage and a picoampere reference is needed.
 
-Whole macro stalls below the trip at tt (open)
+Whole macro stalled below the trip at tt
    From C_CP and the pump preloaded at 0.55 V, V_CP rose to 0.698 V in
    1.03 s (about 1300 cycles of the 1.41 kHz ring) and stayed there, below
-   the 0.78 V trip. The pump in the macro delivers only 0.14 nA at 0.6 V and
-   draws 0.2 nA back at 1.1 V (pump bench, tt, ladder not yet settled),
-   while the same pump gave 111 pA at 0.7 V and an open-circuit level near
-   1.5 V with ideal complementary clocks at 680 Hz. The loss lies between
-   the clock generator's phases and the plates and is not yet located.
-   kick_tt is not met.
+   the trip. The pump delivers only about 0.14 nA at 0.6 V, and the trip
+   inverter's crowbar drew about 80 pA from V_CP in the last 5 mV before
+   the trip (see the trip inverter's entry). With a 0.42/4 trip inverter
+   pfet the start-up bench at tt fires at V_CP = 0.700 V after 195 ms and
+   kicks the drain to 4.0 V (schematic). The pump's low current is the
+   boost's open item.
+
+Benches saved every node after their first run
+   In ngspice ``delete all`` also removes the save list, so every run that
+   the period and cycle counting started after it saved every node of the
+   macro. The decks now keep their list in ``savelist``, and the period
+   include gives it again before each run. The start-up bench at tt and
+   100 mV went from 48.8 s and 252 MB to 40.9 s and 170 MB with the same
+   figures (``signoff sim signoff/chugstart.toml startup --corner tt --at
+   vdd=0.1``).
