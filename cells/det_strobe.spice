@@ -43,9 +43,13 @@ xhystsw trip trip_n trippd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 * the pfet drain junction couples trip to vcp, so this load keeps it low on a 0.7 V/us ramp
 xctrip trip vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 xtripinvp trip_n trip vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: the trip node crosses slowly, and the crowbar would outdraw the pump at tt
-xtripinvn trip_n trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low leakage
+xtripinvn trip_n trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: its leakage at ff 70 C held trip_n low against the long pfet
 xtripbufp tripped trip_n vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtripbufn tripped trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* the arm latch is set from the same buffered copy that the fire latch reads, so a
+* trip_n still rising at power-up cannot arm the detector while tripped reads high
+xtripnbufp tripped_n tripped vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtripnbufn tripped_n tripped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * reset comparator
 * its sink is a wider copy of the reference stack, switched on by fire. A mirror of ref carries
@@ -65,9 +69,9 @@ xarmp2 arm arm_n arm_s1 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.
 xarmn0 arm dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xarmn1 arm below vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xarmn2 arm arm_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xarmp3 arm_s2 trip_n vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+xarmp3 arm_s2 tripped_n vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xarmp4 arm_n arm arm_s2 vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xarmn3 arm_n trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xarmn3 arm_n tripped_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xarmn4 arm_n arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, powers up unarmed
 xcarmn vcp arm_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, powers up unarmed

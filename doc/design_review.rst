@@ -117,8 +117,7 @@ Findings
      - major
      - Reference and comparator of nfet_01v8 and pfet_01v8.
      - detector trip, 30 samples at each corner
-     - 0.691 to 0.849 V over the corners; one fast sample does not fire
-       (pending)
+     - met: 0.692 to 0.854 V over the corners, every sample fires
    * - R8
      - dis high above 130 mV overstresses vcp.
      - minor
@@ -227,9 +226,13 @@ macro as it stands:
    * - R13
      - A fire latch powers up set in one mismatch sample.
      - major
-     - A power-up that does not rest on a capacitor ratio. Not built.
+     - The arm latch is set from the buffered trip output that the fire
+       latch reads, so it cannot arm while that output reads tripped, and
+       the trip inverter's nfet is long, so its leakage at ff and 70 C no
+       longer holds trip_n low at power-up.
      - detector, 30 samples at each corner
-     - open: sample 25 at fast gives no strobe (pending)
+     - met: every sample fires, 0.761 to 0.774 V at tt, 0.845 to 0.854 V
+       at slow, 0.692 to 0.712 V at fast (detector bench, schematic)
    * - R14
      - The shunt clamp draws as much as the pump delivers near 1.1 V.
      - major
@@ -278,5 +281,5 @@ macro as it stands:
      - major
      - A trip set within the start time. Not built.
      - startup vcp_fire_v beside detector trip_v, within 30 mV
-     - open: 0.700 V in the start-up bench against 0.756 to 0.767 V on the
+     - open: 0.701 V in the start-up bench against 0.761 to 0.774 V on the
        detector bench at tt

@@ -340,14 +340,28 @@ Late second trip at slow
    followed its charge history through the coupling capacitor. A 650/390 fF
    capacitive divider now holds the reference near 0.45 of V_CP.
 
-Trip inverter crowbar (open)
+Trip inverter crowbar
    With picoampere comparator currents the trip node crosses the following
    inverter's threshold slowly, which costs about 80 pA in the last 5 mV
    before the trip at tt, and with it the whole macro stalled just below
    the trip (no strobe in the sign-off run). A 0.42/4 inverter pfet cut it
-   to about 33 pA and the macro fires at tt, but mismatch sample 25 at fast
-   then gives no strobe in the detector bench, most likely a latch set
-   during power-up. The long pfet is kept and the trip row is open.
+   to about 33 pA and the macro fires at tt. The long pfet is kept; the
+   next entry covers what it cost at fast.
+
+Detector armed and fired at power-up at fast
+   Mismatch sample 25 at ff and 70 C gave no strobe in the detector bench.
+   At V_CP = 0.44 V the long trip inverter pfet supplies about 6 pA and its
+   0.42/1 nfet leaks about 2.5 pA before mismatch, so trip_n sat at 0.13 V
+   and the buffered trip output read tripped. The arm latch, set from
+   trip_n itself, armed at 0.47 V while that output still read tripped,
+   so the fire latch set without a trip and the real crossing gave no
+   strobe. The arm latch is now set from an inverted copy of the buffered
+   output that the fire latch reads, and the inverter's nfet is 0.42/4.
+   All 90 samples fire, within 0.692 to 0.854 V over the corners, and the
+   start-up bench at tt fires at 0.701 V and kicks to 4.0 V (schematic).
+   Note that the sample draws follow signoff's compatibility mode (hsa): a
+   plain ngspice run of the same deck draws other values, and there sample
+   25 fired.
 
 Clamp leakage (open)
    No diode-stack clamp draws 20 pA or less at 1.2 V at tt and still about
@@ -363,10 +377,14 @@ Whole macro stalled below the trip at tt
    inverter's crowbar drew about 80 pA from V_CP in the last 5 mV before
    the trip (see the trip inverter's entry). With a 0.42/4 trip inverter
    pfet the start-up bench at tt fires at V_CP = 0.700 V after 195 ms and
-   kicks the drain to 4.0 V (schematic). The pump's low current is the
-   boost's open item.
+   kicks the drain to 4.0 V (schematic; 0.701 V after 196 ms since the
+   power-up repair above). The pump's low current is the boost's open
+   item.
 
-Benches saved every node after their first run
+Benches
+-------
+
+Saved every node after their first run
    In ngspice ``delete all`` also removes the save list, so every run that
    the period and cycle counting started after it saved every node of the
    macro. The decks now keep their list in ``savelist``, and the period

@@ -79,9 +79,9 @@ exist yet.
 | power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | ring stopped | no settled figure | open |
 | input current while pumping | at most 16 uA | 0.048 uA | | | met |
 | strobe fall into 2 pF | at most 200 ns | 15.0 ns | 11.4 ns | 22.8 ns | met |
-| trip under mismatch, 30 samples | 0.6 to 0.9 V | 0.756 to 0.767 V | 0.841 to 0.849 V | 0.691 to 0.705 V, one sample does not fire | open |
+| trip under mismatch, 30 samples | 0.6 to 0.9 V | 0.761 to 0.774 V | 0.845 to 0.854 V | 0.692 to 0.712 V | met |
 | highest V_CP from 0 V at 200 mV | at most 1.95 V | no strobe within the limit | no strobe | no strobe | open |
-| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.0 V (strobe at V_CP = 0.70 V, 195 ms) | | | met |
+| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.0 V (strobe at V_CP = 0.70 V, 196 ms) | | | met |
 | switch drain kick, every corner | at least 1 V | 4.0 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
 | V_CP after 200 cycles into 10 pF | at least 300 mV | 422 mV | ring stopped | 100 mV | open |
 | cold start, model | at most 60 ms | model not built | | | open |
