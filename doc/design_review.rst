@@ -111,7 +111,7 @@ Findings
      - Reset by a second threshold near 0.45 V; only the trip comparator
        sets the latch after a completed reset.
      - detector_modes strobes_first, strobes_second, trip2_v
-     - met: one strobe per crossing, second trip 0.720 to 0.868 V
+     - met: one strobe per crossing, second trip 0.723 to 0.872 V
    * - R7
      - A trip set by lvt thresholds leaves the 0.6 to 0.9 V window.
      - major

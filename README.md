@@ -78,7 +78,7 @@ exist yet.
 | open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (-0.20 nA at 1.1 V) | ring stopped | pump reverses at 1.1 V | open |
 | power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | ring stopped | no settled figure | open |
 | input current while pumping | at most 16 uA | 0.048 uA | | | met |
-| strobe fall into 2 pF | at most 200 ns | 15.0 ns | 11.4 ns | 22.8 ns | met |
+| strobe fall into 2 pF | at most 200 ns | 14.3 ns | 11.0 ns | 21.5 ns | met |
 | trip under mismatch, 30 samples | 0.6 to 0.9 V | 0.761 to 0.774 V | 0.845 to 0.854 V | 0.692 to 0.712 V | met |
 | highest V_CP from 0 V at 200 mV | at most 1.95 V | no strobe within the limit | no strobe | no strobe | open |
 | switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.0 V (strobe at V_CP = 0.70 V, 196 ms) | | | met |
@@ -87,7 +87,7 @@ exist yet.
 | cold start, model | at most 60 ms | model not built | | | open |
 | model against transistors | at most 15 % | model not built | | | open |
 | detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.009 nA | 0.001 nA | 0.54 nA | met |
-| detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.801 V, stop at most 6 mV | second trip 0.868 V | second trip 0.720 V | met |
+| detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.805 V, stop at most 6 mV | second trip 0.872 V, stop at most 6 mV | second trip 0.723 V, stop at most 9 mV | met |
 
 ![Start-up at tt](doc/startup_tt.png)
 
