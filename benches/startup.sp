@@ -75,7 +75,10 @@ if v(strobe)[last] > 0.3
   let width = (t_fall - t_rise) * 1e6
   echo "width_us = $&width"
   let tkick = t_fall + 50e-6
-  meas tran kick_v max v(drain) from=t_fall to=$&tkick
+  * the kick peaks within 20 ns of the strobe's fall, closer than the times a
+  * measure takes as bounds resolve, so the window opens at the strobe's rise,
+  * where the switch still holds the drain near 0 V
+  meas tran kick_v max v(drain) from=t_rise to=$&tkick
   meas tran vcp_max_v max v(vcp)
   meas tran vlast_max_v max v(xdut.xcore.xlin.p18)
   let tfire_ms = t_rise * 1e3

@@ -125,10 +125,4 @@ xoutp1 strobe drive_n out_s vcp sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8
 xoutn0 strobe drive_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 pF fall in 20 ns at ss 0 C
 xoutn1 strobe done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds strobe low
 
-* shunt clamp, two pfet diodes and an nfet diode whose current a wide nfet copies
-xclamp0 clamp_s clamp_s vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well
-xclamp1 clamp_g clamp_g clamp_s clamp_s sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well
-xclamp2 clamp_g clamp_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input
-xclamp3 vcp clamp_g vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.1 uA at 1.8 V, ff 70 C
-
 .ends

@@ -89,7 +89,7 @@ Findings
      - A wide lvt NMOS diode in its own p-well on vcp; the pump bench prints
        diode_mv and the current at 1.1 V.
      - pump diode_mv, i_11_na
-     - 41 mV at 0.14 nA (tt); -0.20 nA at 1.1 V (tt), mostly the clamp
+     - 41 mV at 0.14 nA (tt); 0.09 nA at 1.1 V (tt)
    * - R4
      - Gate drive was quoted at no load.
      - major
@@ -171,11 +171,11 @@ Findings
    * - S5
      - The 3 us stop budget uses the slowest slew, and V_CP has no clamp.
      - major
-     - detector_modes also ramps at 0.7 V/us; a shunt clamp on vcp sits in
-       det_strobe.
+     - detector_modes also ramps at 0.7 V/us. The shunt clamp first
+       placed in det_strobe drew from the pump below 1.2 V and was removed
+       (R14), so the stop path alone bounds V_CP.
      - detector_modes, startup vcp_max
-     - partly: both ramps met; vcp_max has no figure and the clamp leaks
-       0.2 nA at 1.1 V at tt (pending)
+     - partly: both ramps met; vcp_max has no figure (pending)
 
 Second round
 ------------
@@ -236,9 +236,11 @@ macro as it stands:
    * - R14
      - The shunt clamp draws as much as the pump delivers near 1.1 V.
      - major
-     - No clamp draw below 1.2 V. Not built.
+     - The clamp is removed; the stop path bounds V_CP (R5), and dis is
+       allowed only up to 120 mV of input.
      - pump current at 1.1 V, startup vcp_max
-     - open: 0.2 nA at 1.1 V at tt (pending)
+     - met for the draw: the pump delivers 0.09 nA at 1.1 V at tt instead
+       of drawing 0.20 nA (pump bench, schematic); vcp_max open (pending)
    * - R15
      - The 200 mV full start cannot finish within the bench's limits.
      - major

@@ -358,17 +358,20 @@ Detector armed and fired at power-up at fast
    strobe. The arm latch is now set from an inverted copy of the buffered
    output that the fire latch reads, and the inverter's nfet is 0.42/4.
    All 90 samples fire, within 0.692 to 0.854 V over the corners, and the
-   start-up bench at tt fires at 0.701 V and kicks to 4.0 V (schematic).
+   start-up bench at tt fires at 0.701 V (schematic).
    Note that the sample draws follow signoff's compatibility mode (hsa): a
    plain ngspice run of the same deck draws other values, and there sample
    25 fired.
 
-Clamp leakage (open)
+Clamp leakage
    No diode-stack clamp draws 20 pA or less at 1.2 V at tt and still about
    1 uA at 1.8 V at fast: every stack tried has a ratio near 1500 between
-   those points, against 5e4 needed. The clamp now draws 1.13 uA at 1.8 V at
-   fast and 0.63 nA near 1.2 V at tt with dis high. A clamp with a gain
-   stage and a picoampere reference is needed.
+   those points, against 5e4 needed. The last one drew 1.13 uA at 1.8 V at
+   fast and 0.63 nA near 1.2 V at tt with dis high, so the pump bench
+   measured it instead of the pump at 1.1 V. The clamp was removed: the
+   stop path bounds V_CP, and dis is allowed only up to 120 mV of input.
+   The pump bench now gives 0.09 nA at 1.1 V at tt, and the detector draws
+   0.47 nA at 0.6 V at fast (schematic).
 
 Whole macro stalled below the trip at tt
    From C_CP and the pump preloaded at 0.55 V, V_CP rose to 0.698 V in
@@ -377,9 +380,9 @@ Whole macro stalled below the trip at tt
    inverter's crowbar drew about 80 pA from V_CP in the last 5 mV before
    the trip (see the trip inverter's entry). With a 0.42/4 trip inverter
    pfet the start-up bench at tt fires at V_CP = 0.700 V after 195 ms and
-   kicks the drain to 4.0 V (schematic; 0.701 V after 196 ms since the
-   power-up repair above). The pump's low current is the boost's open
-   item.
+   kicks the drain to 4.0 V (schematic). Since the power-up repair above
+   and the clamp's removal it fires at 0.701 V after 189 ms and kicks to
+   4.1 V. The pump's low current is the boost's open item.
 
 Benches
 -------
@@ -392,3 +395,11 @@ Saved every node after their first run
    100 mV went from 48.8 s and 252 MB to 40.9 s and 170 MB with the same
    figures (``signoff sim signoff/chugstart.toml startup --corner tt --at
    vdd=0.1``).
+
+Kick read past its peak
+   The drain peaks within about 20 ns of the strobe's fall, and the kick
+   measure opened at the strobe's fall time, which the bound of a measure
+   resolves only to about 20 ns at 0.19 s. With the clamp removed the run
+   read 3.52 V against a 4.08 V peak in the same waveform. The window now
+   opens at the strobe's rise, while the switch still holds the drain near
+   0 V, and the start-up bench at tt reads 4.08 V (schematic).

@@ -47,7 +47,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`.
 | clk_gen | Cross-coupled NAND non-overlap generator with inverter delays; phi1, phi1b, phi2, phi2b. |
 | cp_cc | Plate drivers and pump stages 1 to 6. |
 | cp_lin | Plate drivers, pump stages 7 to 18 and the output diode, a diode-connected lvt NMOS in its own p-well on vcp. |
-| det_strobe | Reference and comparator of nfet_01v8 and pfet_01v8, trip near 0.76 V, reset near 0.45 V, latch held unfired until the reference settles, 10 us strobe with an lvt pull-down, shunt clamp on vcp. |
+| det_strobe | Reference and comparator of nfet_01v8 and pfet_01v8, trip near 0.76 V, reset near 0.45 V, latch held unfired until the reference settles, 10 us strobe with an lvt pull-down; no shunt clamp on vcp, whose rise the stop path ends. |
 | chugstart | Top cell: the five blocks, C_CP of 120 pF in cap_mim_m3_1, and estimated wire loads. |
 
 In this first cut every pump stage is a cross-coupled latch stage (two NMOS
@@ -75,25 +75,25 @@ exist yet.
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | ring swing after a 0 V ramp | at least 70 % | 94 % at 1.41 kHz | no oscillation | no clock phases | open |
-| open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (-0.20 nA at 1.1 V) | ring stopped | pump reverses at 1.1 V | open |
+| open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (0.09 nA at 1.1 V) | ring stopped | pump reverses at 1.1 V | open |
 | power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | ring stopped | no settled figure | open |
 | input current while pumping | at most 16 uA | 0.048 uA | | | met |
 | strobe fall into 2 pF | at most 200 ns | 14.3 ns | 11.0 ns | 21.5 ns | met |
 | trip under mismatch, 30 samples | 0.6 to 0.9 V | 0.761 to 0.774 V | 0.845 to 0.854 V | 0.692 to 0.712 V | met |
 | highest V_CP from 0 V at 200 mV | at most 1.95 V | no strobe within the limit | no strobe | no strobe | open |
-| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.0 V (strobe at V_CP = 0.70 V, 196 ms) | | | met |
-| switch drain kick, every corner | at least 1 V | 4.0 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
+| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.1 V (strobe at V_CP = 0.70 V, 189 ms) | | | met |
+| switch drain kick, every corner | at least 1 V | 4.1 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
 | V_CP after 200 cycles into 10 pF | at least 300 mV | 422 mV | ring stopped | 100 mV | open |
 | cold start, model | at most 60 ms | model not built | | | open |
 | model against transistors | at most 15 % | model not built | | | open |
-| detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.009 nA | 0.001 nA | 0.54 nA | met |
+| detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.005 nA | 0.001 nA | 0.47 nA | met |
 | detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.805 V, stop at most 6 mV | second trip 0.872 V, stop at most 6 mV | second trip 0.723 V, stop at most 9 mV | met |
 
 ![Start-up at tt](doc/startup_tt.png)
 
 The start-up at tt and 100 mV from C_CP and the pump preloaded at 0.55 V:
 V_CP rises to the trip, the strobe holds the converter switch on for 17 us,
-and the drain kicks to 4.0 V as the strobe falls (schematic, startup bench).
+and the drain kicks to 4.1 V as the strobe falls (schematic, startup bench).
 The plot is generated: `make startup` draws it with `tools/plot_startup.py`
 into `build/`, from where it was copied.
 
