@@ -28,8 +28,10 @@ apace pace_in pace_out pacer
 .model pacer square(cntl_array=[0 0.2 0.3 2] freq_array=[1 1 50meg 50meg] out_low=0 out_high=1 rise_time=1n fall_time=1n)
 rpace pace_out 0 1k
 
-* a 10 uV node tolerance, since the default 1 uV also stalled samples near 0 V
-.option vntol=10u
+* a 10 uV node tolerance, since the default 1 uV also stalled samples near 0 V, and
+* 1e15 ohm from every node to ground, about 1 fA a node: without the shunt clamp one
+* sample at tt took 17 minutes of steps below 1 ns at 58 mV of V_CP
+.option vntol=10u rshunt=1e15
 .tran 2u 12.5m
 .save v(vcp) v(strobe) v(half) i(vsense)
 
