@@ -75,10 +75,10 @@ exist yet.
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | ring swing after a 0 V ramp | at least 70 % | 94 % at 1.41 kHz | no oscillation | no clock phases | open |
-| open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (0.09 nA at 1.1 V) | ring stopped | pump reverses at 1.1 V | open |
-| power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | ring stopped | no settled figure | open |
+| open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (0.09 nA at 1.1 V) | ring stopped | no settled figure (0.09 nA at 1.1 V) | open |
+| power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | ring stopped | no settled figure (0.75 nW) | open |
 | input current while pumping | at most 16 uA | 0.048 uA | | | met |
-| strobe fall into 2 pF | at most 200 ns | 14.3 ns | 11.0 ns | 21.5 ns | met |
+| strobe fall into 2 pF | at most 200 ns | 14.1 ns | 11.0 ns | 21.4 ns | met |
 | trip under mismatch, 30 samples | 0.6 to 0.9 V | 0.761 to 0.774 V | 0.845 to 0.854 V | 0.692 to 0.712 V | met |
 | highest V_CP from 0 V at 200 mV | at most 1.95 V | no strobe within the limit | no strobe | no strobe | open |
 | switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.1 V (strobe at V_CP = 0.70 V, 189 ms) | | | met |
