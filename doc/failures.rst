@@ -403,3 +403,11 @@ Kick read past its peak
    read 3.52 V against a 4.08 V peak in the same waveform. The window now
    opens at the strobe's rise, while the switch still holds the drain near
    0 V, and the start-up bench at tt reads 4.08 V (schematic).
+
+One detector sample stalled without the clamp
+   Once the shunt clamp was gone, mismatch sample 18 at tt spent 17 minutes
+   of CPU in steps below 1 ns at about 58 mV of V_CP, near the start of the
+   detector bench's ramp; with the clamp the same deck ran in 10 s. The
+   bench now gives every node 1e15 ohm to ground, about 1 fA a node at
+   1 V, and the sample runs in 15 s with a trip of 0.767 V. The three
+   corners' 93 runs took 72, 39 and 90 s.
