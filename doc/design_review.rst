@@ -281,7 +281,9 @@ macro as it stands:
    * - R20
      - The trip depends on V_CP's history.
      - major
-     - A trip set within the start time. Not built.
+     - A trip set within the start time. A matched 2.4/2.46 pF divider and
+       a 30 times shorter reference stack were tried and not kept (see the
+       design failures).
      - startup vcp_fire_v beside detector trip_v, within 30 mV
      - open: 0.701 V in the start-up bench against 0.761 to 0.774 V on the
        detector bench at tt

@@ -363,6 +363,19 @@ Detector armed and fired at power-up at fast
    plain ngspice run of the same deck draws other values, and there sample
    25 fired.
 
+Trip follows V_CP's history (open)
+   The start-up bench at tt fires at V_CP = 0.701 V from a 0.55 V preload,
+   while the detector bench trips at 0.761 to 0.774 V on its ramp from
+   50 mV. At DC the reference stack holds ref at 0.443 of V_CP at every
+   corner, but the ramp starts with ref near 0 V at 50 mV, and the
+   capacitive divider carries that offset up the ramp until the stack
+   trims it. Two
+   changes were tried on the detector bench and not kept: a capacitive
+   divider of 2.4 and 2.46 pF, which follows V_CP at 0.45 of its ramp,
+   left the nominal trips at 0.765, 0.850 and 0.700 V (tt, slow, fast),
+   and a reference stack 30 times shorter raised them to 0.781, 0.852 and
+   0.714 V and took the detector's draw at fast to 0.54 nA (schematic).
+
 Clamp leakage
    No diode-stack clamp draws 20 pA or less at 1.2 V at tt and still about
    1 uA at 1.8 V at fast: every stack tried has a ratio near 1500 between
