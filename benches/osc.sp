@@ -103,6 +103,13 @@ let i_vin_ua = 1e6 * charge / (clk_end - clk_start)
 let i_load_ua = 1e6 * load_charge / (clk_end - clk_start)
 
 * non-overlap at 10 % of the input, one full cycle of both phases
+* A phase that never crosses 10 % leaves its edges at -1, and the gap goes unprinted
+* rather than voiding the ring's own figures.
+let phi1_fall = -1
+let phi2_rise = -1
+let phi2_fall = -1
+let phi1_rise = -1
+let phi1_next = -1
 meas tran phi1_fall when v(phi1)=$&threshold fall=1 td=$&clk_start
 meas tran phi2_rise when v(phi2)=$&threshold rise=1 td=$&phi1_fall
 meas tran phi2_fall when v(phi2)=$&threshold fall=1 td=$&phi2_rise
@@ -128,7 +135,12 @@ meas tran load_max max v(load1a) from=$&clk_start to=$&clk_end
 meas tran load_min min v(load1a) from=$&clk_start to=$&clk_end
 let load_swing_pct = 100 * (load_max - load_min) / supply
 
-print f_khz swing_pct gap_pct i_vin_ua i_load_ua load_swing_pct stop_time
+print f_khz swing_pct i_vin_ua i_load_ua load_swing_pct stop_time
+if phi1_fall > 0 and phi2_rise > 0 and phi2_fall > 0 and phi1_rise > 0 and phi1_next > 0
+  print gap_pct
+else
+  echo "no phase edges at 10 % of the input, so no gap"
+end
 .endc
 
 .end

@@ -320,7 +320,7 @@ def model_run(runner, params, vdd, store, stop_rule, name):
 
 def print_figures(figures):
     for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        print(f"{key} = {value:.6g}", flush=True)
 
 
 def start_bench(runner, vdd, temp):
@@ -351,8 +351,15 @@ def rise_bench(runner, vdd, temp):
         lines.append(row)
     output = runner.run("rise_transistors", lines)
     rise_mv = measured(output, "rise_mv")
+    print_figures({"rise_mv": rise_mv})
 
-    params = fit(runner, vdd, temp)
+    # the transistors' figure stands alone when the model cannot be fitted,
+    # and the missing error_pct then fails its row
+    try:
+        params = fit(runner, vdd, temp)
+    except (BenchError, model_fit.FitError) as failure:
+        print(f"no model at this corner: {failure}")
+        return
     lines = model_run(runner, params, vdd,
                       "xstore vcp 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7",
                       "stop when v(nmacro#cycles) > 0.2", "rise")
@@ -361,7 +368,7 @@ def rise_bench(runner, vdd, temp):
               "let model_mv = v_end * 1e3", "print model_mv", ".endc"]
     output = runner.run("model_rise", lines)
     model_mv = measured(output, "model_mv")
-    print_figures({"rise_mv": rise_mv, "model_rise_mv": model_mv,
+    print_figures({"model_rise_mv": model_mv,
                    "error_pct": model_fit.error_pct(model_mv, rise_mv)})
 
 
