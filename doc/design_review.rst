@@ -38,10 +38,16 @@ was sized:
      - ``signoff sim signoff/chugstart.toml osc``, second ring
    * - 9 stages, 0.42/1 pfet, 0.15 um nfets (the first cut of the whole macro)
      - 1.41 kHz
-     - see the osc row
-     - see the osc row
+     - no oscillation
+     - no phases
      - not defined
-     - ``signoff sim signoff/chugstart.toml osc``, current ring
+     - ``signoff sim signoff/chugstart.toml osc``, third ring
+   * - 9 stages, 1/1 pfet against 18/0.15 nfet
+     - 1.97 kHz
+     - 30.8 Hz
+     - 80.6 kHz
+     - 64
+     - ``signoff sim signoff/chugstart.toml osc --corner CORNER --at vdd=0.1``, current ring
 
 F is above 60, the point past which the plan says the slow rows and the
 input current at tt cannot all hold with this topology. The plan's absolute
@@ -71,7 +77,8 @@ Findings
        below the detector's own draw, so the first cut uses a faster ring
        that works at tt only.
      - osc at every corner, pump p_out at slow
-     - open: swing met at tt only; p_out missed (pending)
+     - open: swing met at every corner with F = 64; the pump delivers
+       about 0.2 pA into 0.6 V at slow, so p_out is missed (pending)
    * - R2
      - Linear-section switches driven straight from an earlier stage never
        turn off.
@@ -219,10 +226,12 @@ macro as it stands:
      - The cold ring has a narrow corner window, and coarse steps hide a
        fast ring.
      - major
-     - Short-nfet ring sized at every corner. The benches already take
-       their step from the period they measure (period.inc).
+     - Nine stages of a 1/1 pfet against an 18/0.15 nfet. The benches take
+       their step from the period they measure (period.inc, and 60 steps a
+       period in the model's block runs).
      - osc at every corner
-     - open: swing met at tt only (pending)
+     - met: 92.2 % at 1.97 kHz (tt), 80.9 % at 30.8 Hz (slow), 77.3 % at
+       80.6 kHz (fast, 100 mV), osc bench, schematic
    * - R13
      - A fire latch powers up set in one mismatch sample.
      - major
@@ -275,9 +284,10 @@ macro as it stands:
      - The cold domain fails at fast with 100 mV.
      - major
      - Ring centred as in R12, drivers with W_n/W_p of 30 or a stacked pfet.
-       Not built.
+       The ring is built; the drivers are not.
      - osc at fast, rise at fast from 0 V
-     - open: no clock phases at fast and 100 mV (pending)
+     - open: the ring swings 77.3 % at fast and 100 mV, but the plate
+       drivers barely switch and the rise bench reads 80 mV (pending)
    * - R20
      - The trip depends on V_CP's history.
      - major

@@ -68,6 +68,57 @@ Slow ring starved the pump
 Seven stages left the clock generator without phases
    With seven ring stages the non-overlap hold-off path was again longer
    than half a period and phi1 never toggled. The ring keeps nine stages.
+   With the later 1/1 pfets a seven-stage ring swung 68.5 % at slow and
+   70.8 % at fast, and a five-stage ring found no cycles, so nine stages
+   stay the fewest that clear 70 % with margin.
+
+Narrow-pfet ring stopped at slow
+   The nine-stage ring of 0.42/1 pfets against 6/0.15 nfets did not
+   oscillate at ss and 0 C, and at fast and 100 mV the osc bench found no
+   cycles. Each stage is now a 1/1 pfet against an 18/0.15 nfet, whose
+   corner shift tracks the pfet's, and the last stage is one unit instead of
+   three. The osc bench gives 92.2 % at 1.97 kHz (tt), 80.9 % at 30.8 Hz
+   (slow) and 77.3 % at 80.6 kHz (fast, 100 mV), schematic, ``signoff sim
+   signoff/chugstart.toml osc --corner CORNER --at vdd=0.1``. With 0.6 V on
+   stop or 1.8 V on done the ring stays stopped at every corner at 100 and
+   200 mV.
+
+Cross-coupled phase generator too slow at fast
+   The NAND generator with its hold-off loop, first on its old devices and
+   then rebuilt on the ring's 1/1 pair, overlapped its phases at tt and slow
+   (gap -100) and gave no phase edges at fast. A shorter loop gave gaps of
+   1.5 to 11 % at tt and 1.4 to 24 % at slow, but at fast the phases skipped
+   cycles. At ff and 70 C each gate took about 1.3 us against 0.7 us for a
+   ring stage, so five or six gates did not fit in the 6.7 us half period,
+   and 11- and 13-stage rings did not help. Wider phase inverters (80 to
+   100 um of nfet a um of pfet) left the NAND outputs above 36 mV at fast,
+   because a NAND's low level fights two leaking pfets. The generator now
+   has no feedback between the phases: phi1 and phi1b are clk delayed
+   through six inverters, and phi2 is clkb gated by clk three inverters
+   late, each NAND followed by a restoring inverter. It cannot lock, but the
+   phases still overlap at 10 % of vin at tt (see ``clk_gen_gap`` in the
+   pending list).
+
+Short phase pulses died in the plate drivers
+   A feed-forward AND of clk with a delayed copy for both phases passed the
+   osc bench at every corner (gap 8.8, 13.9 and 10.5 %), but phi1 fell to
+   about 30 % duty and the pulses never crossed the plate drivers' taper,
+   so the rise bench read 43 mV at tt. Phase inverters of 40 or 50 um of
+   nfet a um of pfet, which bring phi1 down to 10 % of vin at fast, cut the
+   rise at tt to 126 to 166 mV. The pump keeps phi1 at the ring's duty
+   cycle, with the phase inverters at 20 to 30 um a um of pfet.
+
+Pump ran only because phase 2 was stuck
+   The averaged model's stage fixture clocks held pump stages from the
+   clock generator of the time. Without the phase wires' 60 fF the
+   generator ran as designed, phi1 was shortened by the non-overlap gap, the
+   plate driver's first stage rose to only 79 mV, and its taper lost the
+   swing until the plates moved 0.5 mV, so the stages pumped nothing. With
+   the wire loads, as in the macro, phi2 stayed low for good and phi1 kept
+   the ring's full duty, so the macro pumped only through that stuck state.
+   The fixture now takes the clock with its wires from the macro's own
+   ``chugstart_clock``, and the feed-forward generator above keeps phi1 at
+   the ring's duty by construction.
 
 Charge pump
 -----------
@@ -397,6 +448,28 @@ Whole macro stalled below the trip at tt
    and the clamp's removal it fires at 0.701 V after 189 ms and kicks to
    4.1 V. The pump's low current is the boost's open item.
 
+Averaged model
+--------------
+
+Stage storage split evenly between its nodes
+   The first model gave each stage node twice the branch capacitance,
+   half of each neighbouring stage's two branches. It read 365 mV against
+   the transistors' 422 mV after 200 cycles into 10 pF (13.4 %), with the
+   old ring. In the held-stage runs the branch voltages follow the stage
+   input with a share of 0.83 to 0.86, so most of a branch's charge sits on
+   the input node and the last node holds far less. The share is now
+   fitted from the branch voltages of one stage of each section, and the
+   model read 384 mV (8.9 %).
+
+Detector's latch flipped in a DC sweep
+   A DC sweep of det_strobe from 0.3 to 0.6 V set stop high at some points
+   and not at others, as the operating point found either latch state. The
+   draw is now taken from 0.5 ms averages at the end of nine 2 ms holds
+   from 0.2 to 0.6 V, with a check that stop never rose. The draw at tt is
+   not one exponential: about 2 pA at 0.2 to 0.3 V, 10 to 22 pA at 0.35 to
+   0.45 V where the reset threshold's inverter conducts, and 4 to 12 pA
+   from 0.5 to 0.7 V. The model fits one exponential over 0.2 to 0.6 V.
+
 Benches
 -------
 
@@ -424,3 +497,9 @@ One detector sample stalled without the clamp
    bench now gives every node 1e15 ohm to ground, about 1 fA a node at
    1 V, and the sample runs in 15 s with a trip of 0.767 V. The three
    corners' 93 runs took 72, 39 and 90 s.
+
+Gap measure voided the ring's swing at fast
+   At fast and 100 mV phi1 bottoms near 14 mV, so its 10 % edge was never
+   found and the failed measure voided the whole osc run, although clk
+   swung 77 %. The phase-edge measures are now allowed to fail, and the gap
+   is printed only when every edge was found.

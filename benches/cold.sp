@@ -1,0 +1,45 @@
+chugstart cold start from 0 V into 10 pF with the detector on
+.include ../cells/chugstart.spice
+.csparam vhalf = {vdd/2}
+.csparam maxpoints = 40000
+
+* the macro with a 10 pF store in place of C_CP, so the start fits a run
+.subckt cold_fixture vin vss vcp strobe
+xcore vin vss stop vss vcp chugstart_core
+xdet vcp vss vss vss stop strobe det_strobe
+xstore vcp vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+cwvcp vcp vss 100f
+cwstop stop vss 20f
+cwstrobe strobe vss 30f
+.ends
+
+* generator behind 4 ohm, 1 uF at vin, step from 0 V
+vgen gen 0 pwl 0 0 1u {vdd}
+rgen gen vin 4
+cin vin 0 1u
+
+xdut vin 0 vcp strobe cold_fixture
+cgate strobe 0 2p
+
+.control
+set savelist = ( v(vcp) v(strobe) v(xdut.stop) v(xdut.xcore.clk) )
+.include period.inc
+setplot const
+stop after $&maxpoints
+stop when v(strobe) > 0.3
+tran $steplimit 1000 0 $steplimit
+let last = length(time) - 1
+if v(strobe)[last] > 0.3
+  meas tran t_rise when v(strobe)=0.3 rise=1
+  meas tran vcp_fire_v find v(vcp) at=t_rise
+  let before = t_rise * 0.99
+  meas tran stop_max_v max v(xdut.stop) from=0 to=$&before
+  let tfire_ms = t_rise * 1e3
+  echo "t_fire_ms = $&tfire_ms"
+else
+  let tlast = time[last]
+  let vlast = v(vcp)[last]
+  echo "cold start: no strobe by $&tlast s ($&last time points), V_CP at $&vlast V"
+end
+.endc
+.end

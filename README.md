@@ -43,8 +43,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`.
 
 | Block | Function |
 |---|---|
-| ring_osc | Nine-stage ring of lvt inverters from vin. Stop and done pull stage 1 low through stacks of four regular-Vt nfets. |
-| clk_gen | Cross-coupled NAND non-overlap generator with inverter delays; phi1, phi1b, phi2, phi2b. |
+| ring_osc | Nine-stage ring of lvt inverters from vin, each a 1/1 pfet against an 18/0.15 nfet. Stop and done pull stage 1 low through stacks of four regular-Vt nfets. |
+| clk_gen | NAND gates and inverters without feedback between the phases: phi1 and phi1b are clk delayed by six inverters, phi2 and phi2b are clkb gated by clk three inverters late. |
 | cp_cc | Plate drivers and pump stages 1 to 6. |
 | cp_lin | Plate drivers, pump stages 7 to 18 and the output diode, a diode-connected lvt NMOS in its own p-well on vcp. |
 | det_strobe | Reference and comparator of nfet_01v8 and pfet_01v8, trip near 0.76 V, reset near 0.45 V, latch held unfired until the reference settles, 10 us strobe with an lvt pull-down; no shunt clamp on vcp, whose rise the stop path ends. |
@@ -96,6 +96,32 @@ V_CP rises to the trip, the strobe holds the converter switch on for 17 us,
 and the drain kicks to 4.1 V as the strobe falls (schematic, startup bench).
 The plot is generated: `make startup` draws it with `tools/plot_startup.py`
 into `build/`, from where it was copied.
+
+## Averaged model
+
+`model/chugstart.va` is a continuous-time Verilog-A model, compiled by
+OpenVAF, of the ring, the two pump sections, the output diode and the
+detector's draw. Each stage is a switched-capacitor branch,
+I = 2 f C_t (V_in + s vin - V_out), with its storage split between its two
+nodes, and the ring's frequency is an exponential of its supply.
+`tools/model_bench.py` fits every parameter at the corner it runs:
+
+| Parameter | Block run |
+|---|---|
+| ring frequency and its slope | the held-stage runs at vin and at 1.2 vin |
+| C_t and s of each section | every stage held at three steps, clocked by the macro's own clock and plate drivers |
+| storage share | branch voltages of one stage of each section in the same runs |
+| branch capacitance | a ramp on each of the stage's MIM capacitors |
+| input charge a cycle | the clock and plate drivers' supply in the held runs |
+| output diode | a DC sweep of the diode device with its body on a 0.6 V store |
+| detector draw and trip | nine 2 ms holds from 0.2 to 0.6 V, and a 0.1 V/ms ramp |
+
+The `model` bench runs the model from an input step into the 120 pF store
+with the detector's draw to the trip and prints `t_start_ms`. The ring runs
+from vin, so there is no clock-rail boot and the whole time is charge. The
+`rise` bench runs the transistors and the model into 10 pF for 200 cycles and
+prints both and `error_pct`. A fit that fails leaves its figure unprinted,
+so the row fails.
 
 ## Status
 
