@@ -21,6 +21,10 @@ cin vin 0 1u
 xdut vin 0 vcp strobe cold_fixture
 cgate strobe 0 2p
 
+* as in the detector bench, the detector near 0 V of V_CP needs a 10 uV node
+* tolerance and 1e15 ohm from every node to ground to avoid sub-ns steps
+.option vntol=10u rshunt=1e15
+
 .control
 set savelist = ( v(vcp) v(strobe) v(xdut.stop) v(xdut.xcore.clk) )
 .include period.inc

@@ -123,6 +123,15 @@ from vin, so there is no clock-rail boot and the whole time is charge. The
 prints both and `error_pct`. A fit that fails leaves its figure unprinted,
 so the row fails.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off applies to a copy
+of the project, and its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| lin_switch_width | the linear stage's output switches entered as 0.8 um instead of 8 um | pump_start: the rise at tt falls from 330 to 235 mV and the model's from 298 to 213 mV; not yet counted, because the row also fails at slow and fast without the fault |
+
 ## Status
 
 The figures that are not met, and the parts of the specification that are
