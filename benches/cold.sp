@@ -2,6 +2,8 @@ chugstart cold start from 0 V into 10 pF with the detector on
 .include ../cells/chugstart.spice
 .csparam vhalf = {vdd/2}
 .csparam maxpoints = 40000
+* the run ends when V_CP rises less than this in a chunk of 150 cycles
+.csparam stall = 1m
 
 * the macro with a 10 pF store in place of C_CP, so the start fits a run
 .subckt cold_fixture vin vss vcp strobe
@@ -28,10 +30,42 @@ cgate strobe 0 2p
 .control
 set savelist = ( v(vcp) v(strobe) v(xdut.stop) v(xdut.xcore.clk) )
 .include period.inc
+
+* run in chunks of 150 cycles, a step being a thirtieth of a cycle, until the
+* strobe, the point limit, or a stall
 setplot const
+let chunk = 4500 * $steplimit
+let tnext = chunk
 stop after $&maxpoints
 stop when v(strobe) > 0.3
+stop when time > $&tnext
 tran $steplimit 1000 0 $steplimit
+let vlast = 0
+let running = 1
+while running
+  let last = length(time) - 1
+  let vnow = v(vcp)[last]
+  if v(strobe)[last] > 0.3
+    let running = 0
+  else
+    if last >= maxpoints - 1
+      let running = 0
+    else
+      if vnow - vlast < stall
+        let running = 0
+      else
+        let vlast = vnow
+        let tnext = time[last] + chunk
+        delete all
+        stop after $&maxpoints
+        stop when v(strobe) > 0.3
+        stop when time > $&tnext
+        resume
+      end
+    end
+  end
+end
+
 let last = length(time) - 1
 if v(strobe)[last] > 0.3
   meas tran t_rise when v(strobe)=0.3 rise=1
@@ -40,10 +74,11 @@ if v(strobe)[last] > 0.3
   meas tran stop_max_v max v(xdut.stop) from=0 to=$&before
   let tfire_ms = t_rise * 1e3
   echo "t_fire_ms = $&tfire_ms"
+  echo "time_points = $&last"
 else
   let tlast = time[last]
-  let vlast = v(vcp)[last]
-  echo "cold start: no strobe by $&tlast s ($&last time points), V_CP at $&vlast V"
+  let vrise = vnow - vlast
+  echo "cold start: no strobe by $&tlast s ($&last time points), V_CP at $&vnow V, $&vrise V in the last 150 cycles"
 end
 .endc
 .end

@@ -143,9 +143,13 @@ Findings
      - major
      - Stop and done pull the ring through stacks of four regular-Vt
        nfets, which leave the ring running with 0.3 V on their gates.
-       The full start from 0 V into 10 pF with the detector on is not run.
-     - detector_modes stop_low_max_v; a full-start bench
-     - partly: stop level checked, full start not built (pending)
+       The cold bench starts the macro from 0 V at 100 mV into 10 pF with
+       the detector on.
+     - detector_modes stop_low_max_v; cold (own row cold_fire)
+     - met at tt: the strobe fires at V_CP = 0.625 V after 445 ms, with
+       stop at most 4 mV before it (cold bench, schematic); no strobe at
+       slow, and not run at fast, where the detector near 0 V of V_CP is
+       too slow to simulate (pending)
    * - S2
      - 100-cycle windows from 0 V or from no-load levels read stored charge
        as delivered power.
@@ -294,6 +298,7 @@ macro as it stands:
      - A trip set within the start time. A matched 2.4/2.46 pF divider and
        a 30 times shorter reference stack were tried and not kept (see the
        design failures).
-     - startup vcp_fire_v beside detector trip_v, within 30 mV
-     - open: 0.701 V in the start-up bench against 0.761 to 0.774 V on the
-       detector bench at tt
+     - startup and cold vcp_fire_v beside detector trip_v, within 30 mV
+     - open: at tt 0.700 V in the start-up bench from a 0.55 V preload and
+       0.625 V in the cold bench from 0 V, against 0.761 to 0.774 V on the
+       detector bench

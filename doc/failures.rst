@@ -498,6 +498,30 @@ One detector sample stalled without the clamp
    1 V, and the sample runs in 15 s with a trip of 0.767 V. The three
    corners' 93 runs took 72, 39 and 90 s.
 
+Cold start crawled near 0 V
+   The first run of the cold bench, from 0 V into 10 pF with the detector
+   on, had used 8 minutes of CPU at tt before it was stopped. With the
+   detector bench's 10 uV node tolerance and 1e15 ohm from every node to
+   ground, the same start fired at 445 ms after 3 minutes 14 s of CPU
+   (``signoff sim signoff/chugstart.toml cold --corner tt --at vdd=0.1``).
+
+Cold start at fast ran past 10 minutes
+   At fast and 100 mV the plate drivers barely switch and V_CP stalls near
+   77 mV, while each time point costs 17 to 29 ms of CPU with the detector
+   at that supply. The cold bench's 40000 points took about 13 minutes
+   there in the first whole sign-off run. A limit of 25000 points with a
+   twentieth of a period a step still took 12 minutes, and 25000 points at
+   a thirtieth of a period stopped the start at tt short of its strobe,
+   which needs about 27500. The bench now runs in chunks of 150 cycles and
+   ends when V_CP rises less than 1 mV in a chunk; at slow it stops after
+   one chunk (20 s of CPU) with V_CP at 0.4 mV, and at tt it fires at
+   0.625 V after 27475 points and 3 minutes 21 s. At fast V_CP still rose
+   more than 1 mV a chunk after 10 minutes of CPU. Runs of 2 ms showed the
+   cost: 15 s without the detector, and over 3 minutes with it, with or
+   without the node tolerance and the shunts, and 0.5 ms took 106 s with
+   abstol at 1e-14. The row is judged at tt and slow, and the fast corner
+   is on the pending list.
+
 Gap measure voided the ring's swing at fast
    At fast and 100 mV phi1 bottoms near 14 mV, so its 10 % edge was never
    found and the failed measure voided the whole osc run, although clk

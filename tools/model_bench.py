@@ -47,14 +47,14 @@ class Runner:
         return [title, f".include {self.header}", f".include {self.netlist}",
                 f".include {ROOT / 'cells' / 'chugstart.spice'}"]
 
-    def run(self, name, lines):
+    def run(self, name, lines, timeout=TIMEOUT_S):
         deck = self.workdir / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n.end\n")
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
-                                    capture_output=True, text=True, timeout=TIMEOUT_S)
+                                    capture_output=True, text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s")
+            raise BenchError(f"{name}: ngspice ran past {timeout} s")
         (self.workdir / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {result.returncode}")
@@ -339,9 +339,9 @@ def start_bench(runner, vdd, temp):
                    "charge_ms": t_start, "t_start_ms": t_start})
 
 
-def rise_bench(runner, vdd, temp):
-    # transistors first: the rise deck on this corner's cells
-    deck = (ROOT / "benches" / "rise.sp").read_text().splitlines()
+def bench_lines(runner, name):
+    """A deck of benches/ on this corner's header and cells, with its includes made absolute."""
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     lines = [deck[0], f".include {runner.header}", f".include {runner.netlist}"]
     for row in deck[1:]:
         row = row.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
@@ -349,7 +349,12 @@ def rise_bench(runner, vdd, temp):
         if row.strip() == ".end":
             continue
         lines.append(row)
-    output = runner.run("rise_transistors", lines)
+    return lines
+
+
+def rise_bench(runner, vdd, temp):
+    # transistors first: the rise deck on this corner's cells
+    output = runner.run("rise_transistors", bench_lines(runner, "rise"))
     rise_mv = measured(output, "rise_mv")
     print_figures({"rise_mv": rise_mv})
 

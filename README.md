@@ -69,31 +69,39 @@ boosted sections held the stage outputs down.
 All figures are from schematic simulations with estimated wire loads, made
 by `signoff run signoff/chugstart.toml` on the commit that adds this table
 (tt: 100 mV, 27 C; slow: ss, 100 mV, 0 C; fast: ff, 70 C, 100 mV unless a
-row sets 200 mV). Nothing is extracted yet, and the averaged model does not
-exist yet.
+row sets 200 mV). Nothing is extracted yet. The cold-start rows come from
+the averaged model, fitted at the same corner. `doc/datasheet.md` gives the
+same rows with their margins and plots.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| ring swing after a 0 V ramp | at least 70 % | 94 % at 1.41 kHz | no oscillation | no clock phases | open |
-| open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (0.09 nA at 1.1 V) | ring stopped | no settled figure (0.09 nA at 1.1 V) | open |
-| power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | ring stopped | no settled figure (0.75 nW) | open |
-| input current while pumping | at most 16 uA | 0.048 uA | | | met |
+| ring swing after a 0 V ramp | at least 70 % | 92.2 % at 1.97 kHz | 80.9 % at 30.8 Hz | 77.3 % at 80.6 kHz | met |
+| open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (0.09 nA at 1.1 V) | no settled figure (0.2 pA at 0.6 V) | no settled figure (the pump draws 1.0 nA at 1.1 V) | open |
+| power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | no settled figure (0.1 pW) | -1.03 nW (the pump draws 1.7 nA) | open |
+| input current while pumping | at most 16 uA | 0.054 uA | | | met |
 | strobe fall into 2 pF | at most 200 ns | 14.1 ns | 11.0 ns | 21.4 ns | met |
-| trip under mismatch, 30 samples | 0.6 to 0.9 V | 0.761 to 0.774 V | 0.845 to 0.854 V | 0.692 to 0.712 V | met |
+| trip under mismatch, 30 samples (3 sigma) | 0.6 to 0.9 V | 0.762 to 0.774 V | 0.845 to 0.854 V | 0.692 to 0.712 V | met |
 | highest V_CP from 0 V at 200 mV | at most 1.95 V | no strobe within the limit | no strobe | no strobe | open |
-| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.1 V (strobe at V_CP = 0.70 V, 189 ms) | | | met |
-| switch drain kick, every corner | at least 1 V | 4.1 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
-| V_CP after 200 cycles into 10 pF | at least 300 mV | 422 mV | ring stopped | 100 mV | open |
-| cold start, model | at most 60 ms | model not built | | | open |
-| model against transistors | at most 15 % | model not built | | | open |
+| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.03 V (strobe at V_CP = 0.700 V, 211 ms) | | | met |
+| switch drain kick, every corner | at least 1 V | 4.03 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
+| V_CP after 200 cycles into 10 pF | at least 300 mV | 330 mV | 0.5 mV | 80 mV | open |
+| cold start, model | at most 60 ms | 1476 ms | no fit | no fit | open |
+| model against transistors, rise into 10 pF | at most 15 % | 9.7 % (298 against 330 mV) | no fit | no fit | open |
 | detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.005 nA | 0.001 nA | 0.47 nA | met |
-| detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.805 V, stop at most 6 mV | second trip 0.872 V, stop at most 6 mV | second trip 0.723 V, stop at most 9 mV | met |
+| detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.805 V, stop at most 5 mV | second trip 0.872 V, stop at most 6 mV | second trip 0.723 V, stop at most 9 mV | met |
+| strobe in a start from 0 V into 10 pF (own row) | 0.6 to 0.9 V | 0.625 V at 445 ms | no strobe (V_CP 0.4 mV after 150 cycles) | not run | open |
+
+The stretch rows, which gate nothing: at 80 mV and tt no strobe came within
+the start-up bench's 40000 time points (V_CP rose from its 0.55 V preload to
+0.624 V in 1.89 s), and the model's cold start at tt is 1476 ms against
+30 ms.
 
 ![Start-up at tt](doc/startup_tt.png)
 
 The start-up at tt and 100 mV from C_CP and the pump preloaded at 0.55 V:
 V_CP rises to the trip, the strobe holds the converter switch on for 17 us,
-and the drain kicks to 4.1 V as the strobe falls (schematic, startup bench).
+and the drain kicks to 4.0 V as the strobe falls 211 ms after the start
+(schematic, startup bench).
 The plot is generated: `make startup` draws it with `tools/plot_startup.py`
 into `build/`, from where it was copied.
 
@@ -156,6 +164,11 @@ make check
 `make check` runs the unit tests, `signoff run` on each configuration in
 `signoff/`, and prints the pending list; `.ci/run` installs what it needs and
 calls it. `make startup` runs the start-up bench at tt and draws its waveform
-to `build/startup_tt.png`. `make tables` writes the device tables to
-`build/tables/`. While designing, one bench runs at one corner with
+to `build/startup_tt.png`. `make plots` runs the ring at five supplies at
+each corner and draws the datasheet's curves into `build/plots/` from those
+runs and the last whole sign-off run. `make start100` and `make start80` run
+the full start from 0 V into the 120 pF store at tt on transistors, next to
+the model's figure, and write `build/start100/record.txt` or
+`build/start80/record.txt`; they take hours and are not part of CI.
+`make tables` writes the device tables to `build/tables/`. While designing, one bench runs at one corner with
 `signoff sim signoff/chugstart.toml BENCH --corner tt`.
