@@ -150,8 +150,8 @@ review of the plan with the result of each finding in
 
 ## Tools and set-up
 
-The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, and the
-sign-off command `signoff`, which runs the benches at the corners of the
+The project needs ngspice, OpenVAF for the averaged model, the sky130A PDK
+under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at the corners of the
 locked specification and judges every figure. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
