@@ -34,9 +34,9 @@ class BenchError(RuntimeError):
 
 class Runner:
     def __init__(self, workdir, header, netlist):
-        self.workdir = Path(workdir)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
+        self.workdir = Path(workdir).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
