@@ -5,7 +5,7 @@ chugstart is a cold-start macro for a thermoelectric harvester on SKY130
 pumps a 120 pF store (C_CP) through an 18-stage charge pump, and when V_CP
 reaches the trip point it stops the ring and fires one strobe into the gate
 of a downstream boost converter's switch. The strobe holds the switch on for
-about 10 us and then falls within tens of ns, so the converter's coil kicks
+a set time and then falls within tens of ns, so the converter's coil kicks
 its drain and the converter takes over.
 
 This datasheet describes the first cut on transistors. It is not a release:
@@ -33,7 +33,7 @@ is not yet in the circuit. The table of rows gives the state of each.
 | clk_gen | NAND gates and inverters from vin; phi1 and phi1b follow clk at the ring's duty cycle, phi2 and phi2b are clkb gated by a delayed clk |
 | cp_cc | plate drivers and pump stages 1 to 6 |
 | cp_lin | plate drivers, pump stages 7 to 18 and the output diode (diode-connected lvt nfet, 100/0.5 um, in its own p-well on vcp) |
-| det_strobe | reference and comparator of regular-Vt devices from vcp, latch, 10 us pulse timer, strobe with an lvt pull-down |
+| det_strobe | reference and comparator of regular- and high-Vt devices from vcp, latch, pulse timer, strobe with an lvt pull-down |
 | C_CP | one cap_mim_m3_1 of 245 by 245 um |
 
 Every pump stage is a cross-coupled latch stage: two nfet input switches in
@@ -56,10 +56,10 @@ by the opposite branch, and 5 pF per branch.
 At an input step the ring starts from vin and the pump lifts V_CP. While
 V_CP is below the trip point the detector holds stop low, so the ring runs.
 At the trip the latch sets stop, which holds the ring's stage 1 low, and
-fires the strobe. The pulse timer ends the strobe after about 10 us, and the
-lvt pull-down discharges the converter switch's gate. The latch stays set,
-and the ring stays stopped, until V_CP falls below the reset threshold near
-0.45 V. A later rise through the trip point fires one more strobe (retry),
+fires the strobe. The pulse timer ends the strobe after 9.1 to 9.7 us on the
+detector bench and 17 us in the start-up at tt, and the lvt pull-down
+discharges the converter switch's gate. The latch stays set, and the ring
+stays stopped, until V_CP falls below the reset threshold near 0.45 V. A later rise through the trip point fires one more strobe (retry),
 so there is one strobe for each crossing.
 
 | Mode | Condition | Behaviour |
