@@ -291,7 +291,9 @@ macro as it stands:
        The ring is built; the drivers are not.
      - osc at fast, rise at fast from 0 V
      - open: the ring swings 77.3 % at fast and 100 mV, but the plate
-       drivers barely switch and the rise bench reads 80 mV (pending)
+       drivers barely switch and the rise bench reads 80 mV; drivers of
+       18/0.15 against 1/1 gave 167 mV at fast and 317 mV at tt, and of
+       30/0.15 against 1/1 gave 67 and 172 mV, neither kept (pending)
    * - R20
      - The trip depends on V_CP's history.
      - major

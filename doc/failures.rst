@@ -147,6 +147,21 @@ Driver chain lost swing after three stages
    tapers in copies (m) of one pair, 8/0.15 nfet against 0.6/1 pfet, which
    switches at vin/2.
 
+Plate drivers barely switch at fast and 100 mV (open)
+   With the ring at 80.6 kHz at fast, the rise bench reads 80 mV after 200
+   cycles, and the pump bench finds the pump drawing 1.7 nA from V_CP held
+   at 0.6 V. Two driver pairs were tried in both sections, in copies of one
+   pair from the input stage to the last (rise bench, schematic, not kept):
+
+   * the ring's pair, 18/0.15 nfet against 1/1 pfet: 167 mV at fast, but
+     317 mV at tt against 330 mV;
+   * 30/0.15 nfet against 1/1 pfet: 67 mV at fast and 172 mV at tt.
+
+   A stronger pull-down alone does not help at fast, where the taper must
+   also switch within the ring's 6 us half period, and it starves the
+   pull-up at tt. The drivers keep 8/0.15 against 0.6/1 until a stacked
+   pfet or the clock rail is tried.
+
 Wide driver had no model
    nfet_01v8_lvt at w = 2048 um has no model bin ('could not find a valid
    modelname'). Wide devices are copies of an 8 um device.

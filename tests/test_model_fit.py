@@ -84,6 +84,15 @@ def test_spread():
         model_fit.spread([1.0, 1.1, 0.9], 0.02)
 
 
+def test_spread_near_zero_against_a_scale():
+    points = [-0.64e-12, -0.60e-12, -0.68e-12]
+    with pytest.raises(model_fit.FitError):
+        model_fit.spread(points, 0.05)
+    assert model_fit.spread(points, 0.05, 150e-12) == pytest.approx(-0.64e-12)
+    with pytest.raises(model_fit.FitError):
+        model_fit.spread(points, 0.05, 0.5e-12)
+
+
 def test_error_pct_in_both_orders():
     assert model_fit.error_pct(110, 100) == pytest.approx(10)
     assert model_fit.error_pct(100, 110) == pytest.approx(100 / 11)

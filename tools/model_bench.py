@@ -261,7 +261,9 @@ def fit(runner, vdd, temp):
 
     first = 0
     for section, count in STAGES.items():
-        currents = [model_fit.spread(run["currents"][first:first + count], 0.05) for run in runs]
+        largest = max(np.max(np.abs(run["currents"][first:first + count])) for run in runs)
+        currents = [model_fit.spread(run["currents"][first:first + count], 0.05, largest)
+                    for run in runs]
         stage = model_fit.stage(steps, currents, frequency)
         prefix = "first" if section == "cc" else "last"
         params[f"{prefix}_transfer"] = stage["transfer_f"]
@@ -272,7 +274,7 @@ def fit(runner, vdd, temp):
         for run in runs:
             settled = run["currents"][first:first + count]
             drift = np.max(np.abs(settled - run["earlier"][first:first + count]))
-            if drift > 0.05 * np.max(np.abs(settled)):
+            if drift > 0.05 * largest:
                 raise BenchError(f"{section} stage currents still settling ({drift:g} A)")
         params[f"{prefix}_share"] = model_fit.input_share(
             steps, [run["branch_means"][section] for run in runs], SAMPLED[section])

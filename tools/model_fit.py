@@ -106,12 +106,17 @@ def diode(voltages, currents, thermal_voltage):
     return {"saturation_a": saturation, "ideality": ideality}
 
 
-def spread(points, relative_limit):
-    """Fails when the worst point strays from the mean by more than the limit."""
+def spread(points, relative_limit, scale=None):
+    """Mean of points that must agree within a share of the scale, by default their mean.
+
+    A stage current near its zero crossing is judged against the largest
+    current of the fit, not against its own small mean.
+    """
     points = np.asarray(points, dtype=float)
     mean = float(np.mean(points))
+    scale = abs(mean) if scale is None else abs(scale)
     worst = float(np.max(np.abs(points - mean)))
-    if mean == 0 or worst > relative_limit * abs(mean):
+    if scale == 0 or worst > relative_limit * scale:
         raise FitError(f"points spread by {worst:g} about {mean:g}")
     return mean
 
