@@ -91,6 +91,12 @@ same rows with their margins and plots.
 | detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.805 V, stop at most 5 mV | second trip 0.872 V, stop at most 6 mV | second trip 0.723 V, stop at most 9 mV | met |
 | strobe in a start from 0 V into 10 pF (own row) | 0.6 to 0.9 V | 0.625 V at 445 ms | no strobe (V_CP 0.4 mV after 150 cycles) | not run | open |
 
+The full start from 0 V at 100 mV and tt into the 120 pF store, run on
+transistors by `make start100` outside CI, fired at 1203 ms at V_CP =
+0.699 V and kicked the drain to 3.96 V (384 s of CPU). The model gives
+1476 ms, because it charges to the detector bench's trip of 0.761 V while
+the macro fires at 0.700 V.
+
 The stretch rows, which gate nothing: at 80 mV and tt no strobe came within
 the start-up bench's 40000 time points (V_CP rose from its 0.55 V preload to
 0.624 V in 1.89 s), and the model's cold start at tt is 1476 ms against

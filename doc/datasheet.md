@@ -110,6 +110,16 @@ The project's own rows, judged in the same run:
 | strobes with dis or done high | none | 0 | 0 | 0 | met |
 | strobe level in a start from 0 V into 10 pF | 0.6 to 0.9 V | 0.625 V at 445 ms | no strobe | not run | open |
 
+Records outside CI, on transistors at tt from 0 V into the 120 pF store
+with the detector on:
+
+| Record | Input | Strobe | V_CP at the strobe | Kick | CPU | Command |
+|---|---|---|---|---|---|---|
+| start100 | 100 mV | 1203 ms | 0.699 V | 3.96 V | 384 s | `make start100` |
+
+The model gives 1476 ms for the same start, because it charges to the
+detector bench's trip of 0.761 V.
+
 At tt the macro's own start fires well below the detector bench's trip:
 0.700 V from a 0.55 V preload and 0.625 V from 0 V, against 0.762 to
 0.774 V on a 0.1 V/ms ramp, because the reference follows V_CP's history.
