@@ -485,6 +485,18 @@ Detector's latch flipped in a DC sweep
    0.45 V where the reset threshold's inverter conducts, and 4 to 12 pA
    from 0.5 to 0.7 V. The model fits one exponential over 0.2 to 0.6 V.
 
+Stage fit refused a current near zero
+   The fit required the stages of a section to agree within 5 % of their
+   own mean. At the largest held step the mean sits near zero, and with
+   plate drivers of other sizes at tt the stages differed by 0.035 pA about
+   -0.64 pA, so the fit failed. The stages are now judged against the
+   largest current of the section's three steps, as is the settling check.
+   With that change the model is fitted at fast as well, where its V_CP
+   settles at 64 mV and its rise into 10 pF is 1.7 mV against the
+   transistors' 80 mV; a model run that never reached the trip had voided
+   the bench with a failed measure, and the bench now prints the model's
+   final V_CP instead of a start time.
+
 Benches
 -------
 

@@ -333,25 +333,25 @@ def start_bench(runner, vdd, temp):
     lines = model_run(runner, params, vdd,
                       "xstore vcp 0 sky130_fd_pr__cap_mim_m3_1 w=245 l=245\ncwvcp vcp 0 150f",
                       f"stop when v(vcp) > {trip:g}", "start")
-    lines += [f"meas tran t_start when v(vcp)={trip:g} rise=1",
-              "let t_start_ms = t_start * 1e3", "print t_start_ms", ".endc"]
+    # a model whose store settles below the trip has no start time, and the
+    # missing t_start_ms then fails its row
+    lines += ["let end_v = v(vcp)[length(v(vcp)) - 1]",
+              "let end_s = time[length(time) - 1]",
+              "print end_v", "print end_s",
+              f"if end_v >= {trip:g}",
+              f"  meas tran t_start when v(vcp)={trip:g} rise=1",
+              "  let t_start_ms = t_start * 1e3",
+              "  print t_start_ms",
+              "end", ".endc"]
     output = runner.run("model_start", lines)
+    print_figures({"ring_khz": params["ring_hz"] * 1e-3, "trip_v": trip})
+    end_v, end_s = measured(output, "end_v"), measured(output, "end_s")
+    if end_v < trip:
+        print(f"the model's V_CP is {end_v:.4g} V after {end_s:.4g} s, below the trip")
+        print_figures({"model_vcp_end_v": end_v})
+        return
     t_start = measured(output, "t_start_ms")
-    print_figures({"ring_khz": params["ring_hz"] * 1e-3, "trip_v": trip,
-                   "charge_ms": t_start, "t_start_ms": t_start})
-
-
-def bench_lines(runner, name):
-    """A deck of benches/ on this corner's header and cells, with its includes made absolute."""
-    deck = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    lines = [deck[0], f".include {runner.header}", f".include {runner.netlist}"]
-    for row in deck[1:]:
-        row = row.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
-        row = re.sub(r"^\.include (\w+\.inc)$", lambda m: f".include {ROOT / 'benches' / m.group(1)}", row)
-        if row.strip() == ".end":
-            continue
-        lines.append(row)
-    return lines
+    print_figures({"charge_ms": t_start, "t_start_ms": t_start})
 
 
 def rise_bench(runner, vdd, temp):

@@ -85,8 +85,8 @@ same rows with their margins and plots.
 | switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.03 V (strobe at V_CP = 0.700 V, 211 ms) | | | met |
 | switch drain kick, every corner | at least 1 V | 4.03 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
 | V_CP after 200 cycles into 10 pF | at least 300 mV | 330 mV | 0.5 mV | 80 mV | open |
-| cold start, model | at most 60 ms | 1476 ms | no fit | no fit | open |
-| model against transistors, rise into 10 pF | at most 15 % | 9.7 % (298 against 330 mV) | no fit | no fit | open |
+| cold start, model | at most 60 ms | 1476 ms | no fit | no start (V_CP settles at 64 mV) | open |
+| model against transistors, rise into 10 pF | at most 15 % | 9.7 % (298 against 330 mV) | no fit | 98 % (1.7 against 80 mV) | open |
 | detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.005 nA | 0.001 nA | 0.47 nA | met |
 | detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.805 V, stop at most 5 mV | second trip 0.872 V, stop at most 6 mV | second trip 0.723 V, stop at most 9 mV | met |
 | strobe in a start from 0 V into 10 pF (own row) | 0.6 to 0.9 V | 0.625 V at 445 ms | no strobe (V_CP 0.4 mV after 150 cycles) | not run | open |

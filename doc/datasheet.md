@@ -94,8 +94,8 @@ limit at the worst corner that has a figure.
 | kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.03 V | | | 3.03 V | schematic, startup | met |
 | kick at every corner, 100 and 200 mV | at least 1 V | 4.03 V at 100 mV, none at 200 mV | none | none | | schematic, startup | open |
 | V_CP after 200 cycles into 10 pF | at least 300 mV | 330 mV | 0.5 mV | 80 mV | -299.5 mV (slow) | schematic, rise | open |
-| cold start, input step to strobe, 120 pF | at most 60 ms | 1476 ms | no fit | no fit | -1416 ms (tt) | model | open |
-| model against transistors, rise into 10 pF | at most 15 % | 9.7 % | no fit | no fit | 5.3 points (tt) | model and schematic, rise | open |
+| cold start, input step to strobe, 120 pF | at most 60 ms | 1476 ms | no fit | no start (V_CP settles at 64 mV) | -1416 ms (tt) | model | open |
+| model against transistors, rise into 10 pF | at most 15 % | 9.7 % | no fit | 98 % | -83 points (fast) | model and schematic, rise | open |
 | start-up at 80 mV (stretch) | kick at least 1 V | no strobe | | | | schematic, startup | missed |
 | cold start within 30 ms (stretch) | at most 30 ms | 1476 ms | | | | model | missed |
 
