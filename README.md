@@ -97,6 +97,9 @@ transistors by `make start100` outside CI, fired at 1203 ms at V_CP =
 1476 ms, because it charges to the detector bench's trip of 0.761 V while
 the macro fires at 0.700 V.
 
+The same start at 80 mV (`make start80`) gave no strobe within its 400000
+time points: V_CP reached 0.605 V after 10.0 s (1620 s of CPU).
+
 The stretch rows, which gate nothing: at 80 mV and tt no strobe came within
 the start-up bench's 40000 time points (V_CP rose from its 0.55 V preload to
 0.624 V in 1.89 s), and the model's cold start at tt is 1476 ms against

@@ -96,7 +96,7 @@ limit at the worst corner that has a figure.
 | V_CP after 200 cycles into 10 pF | at least 300 mV | 330 mV | 0.5 mV | 80 mV | -299.5 mV (slow) | schematic, rise | open |
 | cold start, input step to strobe, 120 pF | at most 60 ms | 1476 ms | no fit | no start (V_CP settles at 64 mV) | -1416 ms (tt) | model | open |
 | model against transistors, rise into 10 pF | at most 15 % | 9.7 % | no fit | 98 % | -83 points (fast) | model and schematic, rise | open |
-| start-up at 80 mV (stretch) | kick at least 1 V | no strobe | | | | schematic, startup | missed |
+| start-up at 80 mV (stretch) | kick at least 1 V | no strobe (V_CP 0.55 to 0.624 V in 1.89 s) | | | | schematic, startup | missed |
 | cold start within 30 ms (stretch) | at most 30 ms | 1476 ms | | | | model | missed |
 
 The project's own rows, judged in the same run:
@@ -116,6 +116,7 @@ with the detector on:
 | Record | Input | Strobe | V_CP at the strobe | Kick | CPU | Command |
 |---|---|---|---|---|---|---|
 | start100 | 100 mV | 1203 ms | 0.699 V | 3.96 V | 384 s | `make start100` |
+| start80 | 80 mV | none within 400000 points (10.0 s) | 0.605 V at 10.0 s | | 1620 s | `make start80` |
 
 The model gives 1476 ms for the same start, because it charges to the
 detector bench's trip of 0.761 V.
