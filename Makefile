@@ -37,7 +37,7 @@ plots:
 	  --pump build/signoff/chugstart/spec/pump --detector build/signoff/chugstart/spec/detector \
 	  --out build/plots
 
-# full starts from 0 V at tt, hours long; the model run supplies the corner's
+# full starts from 0 V at tt, too long for CI; the model run supplies the corner's
 # header and cells and, at 100 mV, the model's t_start_ms beside the transistors
 # (the model run misses its row, so make goes on past its exit status)
 start80:

@@ -136,7 +136,9 @@ Findings
      - minor
      - ``make start80`` for a full start at 80 mV.
      - start80
-     - not built (pending)
+     - missed: no strobe within 400000 time points, V_CP at 0.605 V after
+       10.0 s (``make start80``, schematic); at 100 mV ``make start100``
+       fires at 1203 ms
    * - S1
      - No run starts from 0 V at 100 mV with the detector active, so a half-
        valid stop level could hold the ring and block a cold start.

@@ -179,6 +179,7 @@ each corner and draws the datasheet's curves into `build/plots/` from those
 runs and the last whole sign-off run. `make start100` and `make start80` run
 the full start from 0 V into the 120 pF store at tt on transistors, next to
 the model's figure, and write `build/start100/record.txt` or
-`build/start80/record.txt`; they take hours and are not part of CI.
+`build/start80/record.txt`; they took 7 and 28 minutes of CPU and are not
+part of CI.
 `make tables` writes the device tables to `build/tables/`. While designing, one bench runs at one corner with
 `signoff sim signoff/chugstart.toml BENCH --corner tt`.
