@@ -77,6 +77,12 @@ def trip_samples(folder):
     return samples
 
 
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
 def plot_ring(curves, path):
     fig, axis = plt.subplots(figsize=(5, 3.4))
     for corner in CORNERS:
@@ -88,9 +94,7 @@ def plot_ring(curves, path):
     axis.set_ylabel("frequency (Hz)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    save(fig, path)
 
 
 def plot_pump(points, path):
@@ -104,9 +108,7 @@ def plot_pump(points, path):
     axis.set_ylabel("current into V_CP (nA)")
     axis.grid(True, alpha=0.3)
     axis.legend()
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    save(fig, path)
 
 
 def plot_trip(samples, path):
@@ -121,9 +123,7 @@ def plot_trip(samples, path):
     axis.set_xlabel("trip point (V)")
     axis.set_ylabel("samples")
     axis.legend()
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    save(fig, path)
 
 
 def main():
