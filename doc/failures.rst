@@ -549,6 +549,14 @@ Cold start at fast ran past 10 minutes
    abstol at 1e-14. The row is judged at tt and slow, and the fast corner
    is on the pending list.
 
+Rise bench lost its deck builder
+   An edit of the model bench removed the function that writes the rise
+   deck on a corner's header and cells. A whole sign-off run on a clean
+   clone then gave pump_start and model_rise no value at any corner, and
+   because both rows stand on the pending list for slow and fast, the run
+   still ended open and CI passed. The function is back, and a unit test
+   now builds the rise deck and checks that every include it names exists.
+
 Gap measure voided the ring's swing at fast
    At fast and 100 mV phi1 bottoms near 14 mV, so its 10 % edge was never
    found and the failed measure voided the whole osc run, although clk

@@ -112,3 +112,17 @@ def test_subckt_lines(tmp_path):
     assert model_bench.subckt_lines(netlist, "two") == ["c1 a b 1p"]
     with pytest.raises(model_bench.BenchError):
         model_bench.subckt_lines(netlist, "three")
+
+
+def test_bench_lines_make_the_rise_deck_absolute(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* cells\n")
+    runner = model_bench.Runner(tmp_path / "run", header, netlist)
+    lines = model_bench.bench_lines(runner, "rise")
+    assert lines[1] == f".include {header.resolve()}"
+    assert lines[2] == f".include {netlist.resolve()}"
+    includes = [row.split()[1] for row in lines if row.startswith(".include")]
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert ".end" not in [row.strip() for row in lines]

@@ -354,6 +354,19 @@ def start_bench(runner, vdd, temp):
     print_figures({"charge_ms": t_start, "t_start_ms": t_start})
 
 
+def bench_lines(runner, name):
+    """A deck of benches/ on this corner's header and cells, with its includes made absolute."""
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    lines = [deck[0], f".include {runner.header}", f".include {runner.netlist}"]
+    for row in deck[1:]:
+        row = row.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
+        row = re.sub(r"^\.include (\w+\.inc)$", lambda m: f".include {ROOT / 'benches' / m.group(1)}", row)
+        if row.strip() == ".end":
+            continue
+        lines.append(row)
+    return lines
+
+
 def rise_bench(runner, vdd, temp):
     # transistors first: the rise deck on this corner's cells
     output = runner.run("rise_transistors", bench_lines(runner, "rise"))
