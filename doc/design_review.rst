@@ -278,7 +278,8 @@ macro as it stands:
      - major
      - vclk fed first from stage 1, then from the higher tap. Not built.
      - rise boot in ms and cold half-cycles, model boot
-     - open, waits for R11
+     - open, waits for R11; the model bench prints no boot, because the
+       ring runs from vin
    * - R18
      - The slow budgets left out the output diode and the detector's draw.
      - major

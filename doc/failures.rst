@@ -70,7 +70,8 @@ Seven stages left the clock generator without phases
    than half a period and phi1 never toggled. The ring keeps nine stages.
    With the later 1/1 pfets a seven-stage ring swung 68.5 % at slow and
    70.8 % at fast, and a five-stage ring found no cycles, so nine stages
-   stay the fewest that clear 70 % with margin.
+   stay the fewest that clear 70 % with margin (scratch ngspice runs of the
+   osc deck, schematic).
 
 Narrow-pfet ring stopped at slow
    The nine-stage ring of 0.42/1 pfets against 6/0.15 nfets did not
@@ -97,7 +98,8 @@ Cross-coupled phase generator too slow at fast
    through six inverters, and phi2 is clkb gated by clk three inverters
    late, each NAND followed by a restoring inverter. It cannot lock, but the
    phases still overlap at 10 % of vin at tt (see ``clk_gen_gap`` in the
-   pending list).
+   pending list). The figures are from scratch ngspice runs of the osc deck
+   on the corner headers, schematic.
 
 Short phase pulses died in the plate drivers
    A feed-forward AND of clk with a delayed copy for both phases passed the
@@ -105,7 +107,8 @@ Short phase pulses died in the plate drivers
    about 30 % duty and the pulses never crossed the plate drivers' taper,
    so the rise bench read 43 mV at tt. Phase inverters of 40 or 50 um of
    nfet a um of pfet, which bring phi1 down to 10 % of vin at fast, cut the
-   rise at tt to 126 to 166 mV. The pump keeps phi1 at the ring's duty
+   rise at tt to 126 to 166 mV. These are ``signoff sim`` runs of the osc
+   and rise benches, schematic. The pump keeps phi1 at the ring's duty
    cycle, with the phase inverters at 20 to 30 um a um of pfet.
 
 Pump ran only because phase 2 was stuck
@@ -118,7 +121,8 @@ Pump ran only because phase 2 was stuck
    the ring's full duty, so the macro pumped only through that stuck state.
    The fixture now takes the clock with its wires from the macro's own
    ``chugstart_clock``, and the feed-forward generator above keeps phi1 at
-   the ring's duty by construction.
+   the ring's duty by construction. The levels are from scratch ngspice
+   runs of the fixture and of the macro's core at tt, schematic.
 
 Charge pump
 -----------
@@ -474,7 +478,8 @@ Stage storage split evenly between its nodes
    input with a share of 0.83 to 0.86, so most of a branch's charge sits on
    the input node and the last node holds far less. The share is now
    fitted from the branch voltages of one stage of each section, and the
-   model read 384 mV (8.9 %).
+   model read 384 mV (8.9 %). Both figures are the model's, from the rise
+   bench at tt beside the schematic's rise.
 
 Detector's latch flipped in a DC sweep
    A DC sweep of det_strobe from 0.3 to 0.6 V set stop high at some points
@@ -483,7 +488,8 @@ Detector's latch flipped in a DC sweep
    from 0.2 to 0.6 V, with a check that stop never rose. The draw at tt is
    not one exponential: about 2 pA at 0.2 to 0.3 V, 10 to 22 pA at 0.35 to
    0.45 V where the reset threshold's inverter conducts, and 4 to 12 pA
-   from 0.5 to 0.7 V. The model fits one exponential over 0.2 to 0.6 V.
+   from 0.5 to 0.7 V (schematic, the model bench's holds at tt). The model
+   fits one exponential over 0.2 to 0.6 V.
 
 Stage fit refused a current near zero
    The fit required the stages of a section to agree within 5 % of their
@@ -493,9 +499,10 @@ Stage fit refused a current near zero
    largest current of the section's three steps, as is the settling check.
    With that change the model is fitted at fast as well, where its V_CP
    settles at 64 mV and its rise into 10 pF is 1.7 mV against the
-   transistors' 80 mV; a model run that never reached the trip had voided
-   the bench with a failed measure, and the bench now prints the model's
-   final V_CP instead of a start time.
+   transistors' 80 mV (model against schematic, rise and model benches in
+   a whole sign-off run); a model run that never reached the trip had
+   voided the bench with a failed measure, and the bench now prints the
+   model's final V_CP instead of a start time.
 
 Benches
 -------
@@ -561,4 +568,5 @@ Gap measure voided the ring's swing at fast
    At fast and 100 mV phi1 bottoms near 14 mV, so its 10 % edge was never
    found and the failed measure voided the whole osc run, although clk
    swung 77 %. The phase-edge measures are now allowed to fail, and the gap
-   is printed only when every edge was found.
+   is printed only when every edge was found (schematic, ``signoff sim
+   signoff/chugstart.toml osc --corner fast --at vdd=0.1``).

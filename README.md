@@ -147,8 +147,8 @@ of the project, and its first lines say that it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| lin_switch_width | the linear stage's output switches entered as 0.8 um instead of 8 um | pump_start: the rise at tt falls from 330 to 235 mV and the model's from 298 to 213 mV; not yet counted, because the row also fails at slow and fast without the fault |
-| trip_pullup_vt | the trip comparator's pull-up stack entered as pfet_01v8 instead of pfet_01v8_hvt | trip: at tt the detector fires at 0.593 V, below the 0.6 V limit, and at fast the detector bench finds no strobe |
+| lin_switch_width | the linear stage's output switches entered as 0.8 um instead of 8 um | pump_start: the rise at tt falls from 330 to 235 mV (schematic) and the model's from 298 to 213 mV (rise bench on a patched copy); not yet counted, because the row also fails at slow and fast without the fault |
+| trip_pullup_vt | the trip comparator's pull-up stack entered as pfet_01v8 instead of pfet_01v8_hvt | trip: at tt the detector fires at 0.593 V, below the 0.6 V limit, and at fast the detector bench finds no strobe (schematic, detector bench on a patched copy) |
 
 ## Status
 

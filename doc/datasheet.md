@@ -57,7 +57,7 @@ At an input step the ring starts from vin and the pump lifts V_CP. While
 V_CP is below the trip point the detector holds stop low, so the ring runs.
 At the trip the latch sets stop, which holds the ring's stage 1 low, and
 fires the strobe. The pulse timer ends the strobe after 9.1 to 9.7 us on the
-detector bench and 17 us in the start-up at tt, and the lvt pull-down
+detector bench and 17 us in the start-up at tt (schematic), and the lvt pull-down
 discharges the converter switch's gate. The latch stays set, and the ring
 stays stopped, until V_CP falls below the reset threshold near 0.45 V. A later rise through the trip point fires one more strobe (retry),
 so there is one strobe for each crossing.
