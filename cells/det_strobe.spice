@@ -114,15 +114,18 @@ xlatebufp late_n late vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=
 xlatebufn late_n late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast fall
 
 * strobe predriver, low while fired and not late
-xdrivep0 drive_n fire vcp vcp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF output gates in 20 ns
-xdrivep1 drive_n late_n vcp vcp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF output gates in 20 ns
-xdriven0 drive_n fire drive_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
-xdriven1 drive_s late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+* the pull-ups are long, since an lvt pfet at l=0.35 leaks 0.1 uA/um at ff 70 C, as much as
+* a regular-Vt pull-down sinks with 0.6 V of gate. drive_n stays below 3 mV while fired,
+* down to V_CP = 0.5 V at every corner.
+xdrivep0 drive_n fire vcp vcp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds drive_n high while unfired
+xdrivep1 drive_n late_n vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ends the strobe, 1.3 uA at 0.6 V, ss 0 C
+xdriven0 drive_n fire drive_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular-Vt, off in standby
+xdriven1 drive_s late_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, on in standby
 
 * strobe output, held low by done
 xoutp0 out_s done vcp vcp sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 pF to vcp in 1 us, l=0.2 for leakage
 xoutp1 strobe drive_n out_s vcp sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 pF to vcp in 1 us, l=0.2 for leakage
-xoutn0 strobe drive_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 pF fall in 20 ns at ss 0 C
+xoutn0 strobe drive_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 pF fall in 150 ns at V_CP = 0.6 V, ss 0 C
 xoutn1 strobe done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds strobe low
 
 .ends

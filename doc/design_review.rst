@@ -124,7 +124,7 @@ Findings
      - major
      - Reference and comparator of nfet_01v8 and pfet_01v8.
      - detector trip, 30 samples at each corner
-     - met: 0.692 to 0.854 V over the corners, every sample fires
+     - met: 0.693 to 0.855 V over the corners, every sample fires
    * - R8
      - dis high above 130 mV overstresses vcp.
      - minor
@@ -136,9 +136,9 @@ Findings
      - minor
      - ``make start80`` for a full start at 80 mV.
      - start80
-     - missed: no strobe within 400000 time points, V_CP at 0.605 V after
-       10.0 s (``make start80``, schematic); at 100 mV ``make start100``
-       fires at 1203 ms
+     - missed: no strobe within 400000 time points, V_CP at 0.603 V after
+       10.1 s (``make start80``, schematic); at 100 mV ``make start100``
+       fires at 1205 ms
    * - S1
      - No run starts from 0 V at 100 mV with the detector active, so a half-
        valid stop level could hold the ring and block a cold start.
@@ -148,7 +148,7 @@ Findings
        The cold bench starts the macro from 0 V at 100 mV into 10 pF with
        the detector on.
      - detector_modes stop_low_max_v; cold (own row cold_fire)
-     - met at tt: the strobe fires at V_CP = 0.625 V after 445 ms, with
+     - met at tt: the strobe fires at V_CP = 0.636 V after 446 ms, with
        stop at most 4 mV before it (cold bench, schematic); no strobe at
        slow, and not run at fast, where the detector near 0 V of V_CP is
        too slow to simulate (pending)
@@ -189,6 +189,13 @@ Findings
        (R14), so the stop path alone bounds V_CP.
      - detector_modes, startup vcp_max
      - partly: both ramps met; vcp_max has no figure (pending)
+   * - S6
+     - At fast a slow crossing trips near 0.65 V, where the predriver's
+       pull-ups outleak its pull-down and the fall read 1.5 us.
+     - major
+     - Long lvt pull-ups, an lvt pull-down, 30 um output nfet.
+     - detector_slow (own row strobe_fall_slow)
+     - met: 14.0 to 16.2 ns
 
 Second round
 ------------
@@ -246,8 +253,8 @@ macro as it stands:
        the trip inverter's nfet is long, so its leakage at ff and 70 C no
        longer holds trip_n low at power-up.
      - detector, 30 samples at each corner
-     - met: every sample fires, 0.761 to 0.774 V at tt, 0.845 to 0.854 V
-       at slow, 0.692 to 0.712 V at fast (detector bench, schematic)
+     - met: every sample fires, 0.761 to 0.774 V at tt, 0.845 to 0.855 V
+       at slow, 0.693 to 0.713 V at fast (detector bench, schematic)
    * - R14
      - The shunt clamp draws as much as the pump delivers near 1.1 V.
      - major
@@ -305,5 +312,5 @@ macro as it stands:
        design failures).
      - startup and cold vcp_fire_v beside detector trip_v, within 30 mV
      - open: at tt 0.700 V in the start-up bench from a 0.55 V preload and
-       0.625 V in the cold bench from 0 V, against 0.761 to 0.774 V on the
+       0.636 V in the cold bench from 0 V, against 0.761 to 0.774 V on the
        detector bench

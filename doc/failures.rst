@@ -433,6 +433,37 @@ Detector armed and fired at power-up at fast
    plain ngspice run of the same deck draws other values, and there sample
    25 fired.
 
+Strobe sagged on a slow crossing at fast
+   On a 3 mV/ms crossing the detector at ff and 70 C trips at 0.651 V,
+   against 0.702 V on the detector bench's 0.1 V/ms ramp. There the strobe
+   predriver's two lvt pull-ups (2/0.35) leaked 0.27 to 0.38 uA, and its
+   pull-down, two regular-Vt 1/0.15 nfets in series, sinks little more with
+   0.6 V of gate, so drive_n rose from 45 to 240 mV during the pulse. The
+   leak drew V_CP down with it (50 mV over the pulse), the lvt output nfet
+   conducted, and the strobe sagged through its 90 % level long before its
+   final edge. The fall read 1546 ns (detector_slow bench, schematic), and
+   1485 ns with the store fed 1.2 nA that stops while stop is high
+   (scratch deck, schematic). The detector bench's fast ramp trips where
+   drive_n sat near 20 mV, which hid the fault.
+
+   The pull-ups are now lvt at l = 0.7 um (1 and 4 um wide), which leak
+   5 nA/um at ff and 70 C, and the pull-down is a 2/0.15 nfet_01v8 on fire
+   over a 2/0.15 nfet_01v8_lvt on late_n, so drive_n stays below 3 mV while
+   fired down to V_CP = 0.5 V at every corner (DC sweep, schematic). An lvt
+   device on fire, which is off in standby, raised the detector's draw at
+   0.6 V from 5.0 to 7.3 pA at tt, so it stays regular-Vt (detector bench,
+   schematic). The longer pull-up slowed the end of the pulse at ss and
+   0 C: with the trip moved to 0.606 V by a scratch change of the trip
+   comparator the fall read 325 ns there, against 275 ns before. A 30 um
+   output nfet in place of 10 um brings it to 152 ns. Note that the strobe
+   there needs about 90 us to rise to 90 % of V_CP, because the regular-Vt
+   output pfets are barely on at 0.6 V at ss and 0 C. No row covers the
+   rise.
+
+   On the slow crossing the fall is now 14.0 ns at fast. With a 0.64 V rest
+   the same deck read 14.3 ns with its own pacing and 14.1 ns with a 20 ns
+   step limit throughout (scratch runs, schematic).
+
 Trip follows V_CP's history (open)
    The start-up bench at tt fires at V_CP = 0.701 V from a 0.55 V preload,
    while the detector bench trips at 0.761 to 0.774 V on its ramp from
