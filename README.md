@@ -47,7 +47,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`.
 | clk_gen | NAND gates and inverters without feedback between the phases: phi1 and phi1b are clk delayed by six inverters, phi2 and phi2b are clkb gated by clk three inverters late. |
 | cp_cc | Plate drivers and pump stages 1 to 6. |
 | cp_lin | Plate drivers, pump stages 7 to 18 and the output diode, a diode-connected lvt NMOS in its own p-well on vcp. |
-| det_strobe | Reference and comparator of nfet_01v8 and pfet_01v8, trip near 0.76 V, reset near 0.45 V, latch held unfired until the reference settles, 10 us strobe with an lvt pull-down; no shunt clamp on vcp, whose rise the stop path ends. |
+| det_strobe | Reference and comparator of nfet_01v8 and pfet_01v8, trip near 0.76 V, reset near 0.45 V, latch held unfired until the reference settles, 10 us strobe with an lvt predriver pull-down and output pull-down; no shunt clamp on vcp, whose rise the stop path ends. |
 | chugstart | Top cell: the five blocks, C_CP of 120 pF in cap_mim_m3_1, and estimated wire loads. |
 
 In this first cut every pump stage is a cross-coupled latch stage (two NMOS
@@ -79,37 +79,38 @@ same rows with their margins and plots.
 | open-circuit V_CP, detector disabled | at least 1.1 V | no settled figure (0.09 nA at 1.1 V) | no settled figure (0.2 pA at 0.6 V) | no settled figure (the pump draws 1.0 nA at 1.1 V) | open |
 | power into V_CP held at 0.6 V | at least 2 nW | no settled figure (0.08 nW) | no settled figure (0.1 pW) | -1.03 nW (the pump draws 1.7 nA) | open |
 | input current while pumping | at most 16 uA | 0.054 uA | | | met |
-| strobe fall into 2 pF | at most 200 ns | 14.1 ns | 11.0 ns | 21.4 ns | met |
-| trip under mismatch, 30 samples (3 sigma) | 0.6 to 0.9 V | 0.762 to 0.774 V | 0.845 to 0.854 V | 0.692 to 0.712 V | met |
+| strobe fall into 2 pF, V_CP crossing the trip at 3 mV/ms (own row) | at most 200 ns | 16.2 ns | 15.3 ns | 14.0 ns | met |
+| strobe fall into 2 pF, V_CP crossing the trip at 0.1 V/ms | at most 200 ns | 10.0 ns | 7.8 ns | 8.7 ns | met |
+| trip under mismatch, 30 samples (3 sigma) | 0.6 to 0.9 V | 0.761 to 0.774 V | 0.845 to 0.855 V | 0.693 to 0.713 V | met |
 | highest V_CP from 0 V at 200 mV | at most 1.95 V | no strobe within the limit | no strobe | no strobe | open |
-| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.03 V (strobe at V_CP = 0.700 V, 211 ms) | | | met |
-| switch drain kick, every corner | at least 1 V | 4.03 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
+| switch drain kick, C_CP preloaded at 0.55 V, tt | at least 1 V | 4.16 V (strobe at V_CP = 0.700 V, 212 ms) | | | met |
+| switch drain kick, every corner | at least 1 V | 4.16 V at 100 mV, none at 200 mV | no strobe | no strobe | open |
 | V_CP after 200 cycles into 10 pF | at least 300 mV | 330 mV | 0.5 mV | 80 mV | open |
-| cold start, model | at most 60 ms | 1476 ms | no fit | no start (V_CP settles at 64 mV) | open |
+| cold start, model | at most 60 ms | 1481 ms | no fit | no start (V_CP settles at 62 mV) | open |
 | model against transistors, rise into 10 pF | at most 15 % | 9.7 % (298 against 330 mV) | no fit | 98 % (1.7 against 80 mV) | open |
-| detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.005 nA | 0.001 nA | 0.47 nA | met |
+| detector draw at V_CP = 0.6 V (own row) | 0.5 nA tt and slow, 50 nA fast | 0.005 nA | 0.001 nA | 0.48 nA | met |
 | detector modes: one strobe per crossing, second trip, no early fire, stop low, none with dis or done (own rows) | see the configuration | second trip 0.805 V, stop at most 5 mV | second trip 0.872 V, stop at most 6 mV | second trip 0.723 V, stop at most 9 mV | met |
-| strobe in a start from 0 V into 10 pF (own row) | 0.6 to 0.9 V | 0.625 V at 445 ms | no strobe (V_CP 0.4 mV after 150 cycles) | not run | open |
+| strobe in a start from 0 V into 10 pF (own row) | 0.6 to 0.9 V | 0.636 V at 446 ms | no strobe (V_CP 0.4 mV after 150 cycles) | not run | open |
 
 The full start from 0 V at 100 mV and tt into the 120 pF store, run on
-transistors by `make start100` outside CI, fired at 1203 ms at V_CP =
-0.699 V and kicked the drain to 3.96 V (384 s of CPU). The model gives
-1476 ms, because it charges to the detector bench's trip of 0.761 V while
+transistors by `make start100` outside CI, fired at 1205 ms at V_CP =
+0.698 V and kicked the drain to 4.09 V (250 s of CPU). The model gives
+1481 ms, because it charges to the detector bench's trip of 0.761 V while
 the macro fires at 0.700 V.
 
 The same start at 80 mV (`make start80`) gave no strobe within its 400000
-time points: V_CP reached 0.605 V after 10.0 s (1620 s of CPU).
+time points: V_CP reached 0.603 V after 10.1 s (988 s of CPU).
 
 The stretch rows, which gate nothing: at 80 mV and tt no strobe came within
 the start-up bench's 40000 time points (V_CP rose from its 0.55 V preload to
-0.624 V in 1.89 s), and the model's cold start at tt is 1476 ms against
+0.624 V in 1.89 s), and the model's cold start at tt is 1481 ms against
 30 ms.
 
 ![Start-up at tt](doc/startup_tt.png)
 
 The start-up at tt and 100 mV from C_CP and the pump preloaded at 0.55 V:
-V_CP rises to the trip, the strobe holds the converter switch on for 17 us,
-and the drain kicks to 4.0 V as the strobe falls 211 ms after the start
+V_CP rises to the trip, the strobe holds the converter switch on for 17.3 us,
+and the drain kicks to 4.2 V as the strobe falls 212 ms after the start
 (schematic, startup bench).
 The plot is generated: `make startup` draws it with `tools/plot_startup.py`
 into `build/`, from where it was copied.
@@ -179,7 +180,7 @@ each corner and draws the datasheet's curves into `build/plots/` from those
 runs and the last whole sign-off run. `make start100` and `make start80` run
 the full start from 0 V into the 120 pF store at tt on transistors, next to
 the model's figure, and write `build/start100/record.txt` or
-`build/start80/record.txt`; they took 7 and 28 minutes of CPU and are not
+`build/start80/record.txt`; they took 4 and 16 minutes of CPU and are not
 part of CI.
 `make tables` writes the device tables to `build/tables/`. While designing, one bench runs at one corner with
 `signoff sim signoff/chugstart.toml BENCH --corner tt`.
