@@ -168,6 +168,8 @@ locked specification and judges every figure. Only a last line of
 everything that failed is on the pending list.
 
 ```
+python3 -m venv build/venv
+. build/venv/bin/activate
 python3 -m pip install -r requirements.txt
 make check
 ```
