@@ -454,8 +454,9 @@ Strobe sagged on a slow crossing at fast
    0.6 V from 5.0 to 7.3 pA at tt, so it stays regular-Vt (detector bench,
    schematic). The longer pull-up slowed the end of the pulse at ss and
    0 C: with the trip moved to 0.606 V by a scratch change of the trip
-   comparator the fall read 325 ns there, against 275 ns before. A 30 um
-   output nfet in place of 10 um brings it to 152 ns. Note that the strobe
+   comparator, the first version of the fix (long pull-ups, lvt pull-downs
+   on both gates, the 10 um output nfet) read 325 ns there, against 275 ns
+   before. A 30 um output nfet brings the present predriver to 152 ns. Note that the strobe
    there needs about 90 us to rise to 90 % of V_CP, because the regular-Vt
    output pfets are barely on at 0.6 V at ss and 0 C. No row covers the
    rise.
